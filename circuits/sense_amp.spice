@@ -1,0 +1,35 @@
+* Latch-type sense amplifier with PMOS isolation
+.subckt sense_amp DL DLB SAE OUT OUTB VDDP VSS SUBA SUBB VSUB
+
+* isolation
+* opens while SAE is low, so the inner nodes follow the data lines
+XIA DL SAE sn VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XIB DLB SAE snb VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+
+* matched NMOS pair
+* 1.5 um2 a device gives about 4 mV of pair sigma, the largest term of the offset budget
+XNA sn snb tail SUBA sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XNB snb sn tail SUBB sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
+
+* PMOS pair
+* enters once the inner nodes have split, so 0.75 um2 is enough
+XPA sn snb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.41 as=0.41 pd=3.54 ps=3.54
+XPB snb sn VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.41 as=0.41 pd=3.54 ps=3.54
+
+* tail
+XT tail SAE VSS VSUB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+
+* output inverters, equal loads on both inner nodes
+* Skewed low (trip near 0.6 V): both inner nodes dip together to about 0.8 V
+* before the latch splits, and a centred inverter would pulse both SR inputs.
+XOPA OUT snb VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
+XONA OUT snb VSS VSUB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XOPB OUTB sn VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
+XONB OUTB sn VSS VSUB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+
+Cwsn sn VSS 2f
+Cwsnb snb VSS 2f
+Cwtail tail VSS 1f
+Cwout OUT VSS 1f
+Cwoutb OUTB VSS 1f
+.ends

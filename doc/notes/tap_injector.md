@@ -1,0 +1,17 @@
+# Tap string and injector notes
+
+## Switch width and the tap 15 path
+
+The first cut used 2/0.15 PMOS for every tap and crossbar switch. At tap 15 the path from VDDP to the pulled bitline measured 11.4 kohm (7.5 kohm of string and 1.9 kohm per switch), above the 10 kohm that the 40 ns low phase assumes. Every switch is now 4/0.15, which gives 9.36 kohm at 27 C and settles a 0.52 V kick on the pulled bitline to 0.1 mV in 14.3 ns.
+
+## Kick depth in the block testbench
+
+A 55 fC kick (0.5 V on 110 fF) only moved the pulled bitline by about 0.43 V. The selected PULL node carries 17 switch drains (about 40 fF) and sits behind one switch of about 1 kohm, so it shares the kick with the bitline. The testbench now removes about 90 fC, which gives the intended 0.5 V drop.
+
+## Off leakage at 125 C
+
+With INJ_EN low, each bitline held 0.3 V below VDDP leaks 18.6 nA into the string through its two off crossbar switches at ff, 125 C (4 pA at tt). With INJ_EN high, the same leakage moves the settled difference by up to 74 uV against the tap voltage. Both are small next to the access-device leakage that the hot crossing runs already measure. If they ever matter, the crossbar switches can take a longer L.
+
+## Metal strap model
+
+TAP0 is the VDDP end of the string but is its own pin, so a 0.5 ohm m1 strap joins the two. ngspice ignores the `tref` parameter of the PDK's m1 resistor model and warns about it. The strap's temperature coefficient then refers to 27 C, which moves nothing that matters here.
