@@ -9,7 +9,12 @@ set setup 0.4
 set hold 0.3
 set edge 0.1
 set checker_rows [list]
-set last [expr {48 + ([llength $argv] ? [lindex $argv 0] : 16)}]
+set rows [expr {[llength $argv] ? [lindex $argv 0] : 16}]
+if {![string is integer -strict $rows] || $rows < 1 || $rows > 16} {
+    puts stderr "pattern.tcl: row count must be 1 to 16, got '$rows'"
+    exit 1
+}
+set last [expr {48 + $rows}]
 for {set row 48} {$row < $last} {incr row} {lappend checker_rows $row}
 
 # cycle list: write pass, read pass, inverse write pass, inverse read pass
