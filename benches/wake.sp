@@ -27,10 +27,12 @@ Bclk clks 0 V = pwl(v(tr), -1,0, 0,0, 0.1,{vdd}, 4,{vdd}, 4.1,0, 8,0, 8.1,{vdd},
 Rclk clks clk 100
 
 * row 63 (111111), then row 62 (111110) in the low phase, column 0, read
-Ba0 a0s 0 V = pwl(v(tr), -1,{vdd}, 6,{vdd}, 6.1,0, 100,0)
-Ra0 a0s a0 100
-Vhigh highs 0 {vdd}
+* The address is low in power-down and rises with the release of PD. An input held
+* high in power-down feeds VDDP through the control's input latches.
+Vhigh highs 0 pwl(0 0 {tpd-0.05n} 0 {tpd+0.05n} {vdd})
 Rhigh highs high 100
+Ba0 a0s 0 V = v(highs)*pwl(v(tr), -1,1, 6,1, 6.1,0, 100,0)
+Ra0 a0s a0 100
 Vlow low 0 0
 
 * Worst background for the first read: every other row stores the value
@@ -89,7 +91,7 @@ foreach case a b c
   alterparam d63 = $datas[$kk]
   reset
   save v(pd) v(clk) v(q) v(rdy) v(x1.vddp) v(x1.out) v(x1.outb) v(vdd)
-  tran 0.1n 24n
+  tran 0.05n 24n
 
   let vsup = v(vdd)[0]
   let vh = 0.5*vsup
@@ -137,7 +139,8 @@ foreach case a b c
   let tq2 = -1
   meas tran tq2 when v(q)=$&vh cross=1 from=$&tclk2
   let qend2 = -1
-  meas tran qend2 find v(q) at=$&tend
+  let tlate = tend - 0.2e-9
+  meas tran qend2 find v(q) at=$&tlate
 
   * A measure that did not run leaves its preset value and fails the wake.
   let valid = (tpd gt 0) * (tclk1 gt tpd) * (tclk2 gt tclk1) * (tsense1 lt tclk2)

@@ -1,0 +1,161 @@
+Vilsa offset bench: bitline sweep and co-simulated sequencer search in one transient
+.include circuits/column.spice
+.include circuits/column_core.spice
+.include circuits/readpath.spice
+.include benches/sequencer_cosim.spice
+
+* The Icarus co-simulation runs once per ngspice process, and a second analysis
+* reports it as an error, so the whole bench is one transient. The sweep comes
+* first and bisects with a bench integrator, then the sequencer runs its search.
+
+* supplies and test current
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vddc}
+Itest itest 0 dc 5u
+Vlow low 0 0
+Vhigh high 0 {vdd}
+
+* sweep clock, nine reads, 3 ns high and 3 ns low
+Vsweep sweep_clk 0 pulse(0 {vdd} 2n 0.1n 0.1n 2.9n 6n 9)
+
+* test clock and reset
+Vtck tck 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+Vrst rst_n 0 pwl(0 0 57n 0 57.1n {vdd})
+
+* sequencer
+Xseq tck rst_n q seq_clk tm code4 code3 code2 code1 code0 done range
++ off6 off5 off4 off3 off2 off1 off0 vdd 0 sequencer_cosim
+
+* read clock
+* The sweep and the sequencer each hold their clock low while the other runs.
+Xclk sweep_clk seq_clk 0 0 vdd vdd clk sky130_fd_sc_hd__or2_2
+
+* read path, column 0, no drawn row, read
+X1 vdd vddc 0 0 0 0 clk low low low low low low low low low high low low tm
++ code4 code3 code2 code1 code0 low itest q rdy bg bgb readpath
+Vbg bg 0 0
+Vbgb bgb 0 {vddc}
+
+* Bisection state
+* Cstate holds the differential in volts. After each read, Bupdate moves it by
+* the window's step (64 mV/2^k) down if Q = 1 and up if Q = 0. The windows lie in
+* the low phases, where Q holds, and carry exactly step x 1 ns of area.
+Cstate state 0 1p
+Rstate state 0 1e15
+Bupdate 0 state i = 1m * v(step) * ((v(q) > {vdd/2}) ? -1 : 1)
+Vstep step 0 pwl(
++ 5.3n 0 5.31n 32m 6.3n 32m 6.31n 0
++ 11.3n 0 11.31n 16m 12.3n 16m 12.31n 0
++ 17.3n 0 17.31n 8m 18.3n 8m 18.31n 0
++ 23.3n 0 23.31n 4m 24.3n 4m 24.31n 0
++ 29.3n 0 29.31n 2m 30.3n 2m 30.31n 0
++ 35.3n 0 35.31n 1m 36.3n 1m 36.31n 0
++ 41.3n 0 41.31n 0.5m 42.3n 0.5m 42.31n 0
++ 47.3n 0 47.31n 0.25m 48.3n 0.25m 48.31n 0
++ 53.3n 0 53.31n 0.125m 54.3n 0.125m 54.31n 0)
+
+* bitline sources, 1 kohm each, opened after the sweep
+Bbl bl_source 0 v = {vdd - 0.1} + v(state)/2
+Bblb blb_source 0 v = {vdd - 0.1} - v(state)/2
+Rbl bl_source bl_switch 1k
+Rblb blb_source blb_switch 1k
+Sbl bl_switch x1.bl0 connect 0 bench_switch
+Sblb blb_switch x1.blb0 connect 0 bench_switch
+Vconnect connect 0 pwl(0 1 55n 1 55.1n 0)
+.model bench_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
+
+* applied level and settling error
+Blevel level 0 v = ((v(code4) > {vdd/2}) ? 2.5m : -2.5m) * ((v(code3) > {vdd/2}) * 8
++ + (v(code2) > {vdd/2}) * 4 + (v(code1) > {vdd/2}) * 2 + (v(code0) > {vdd/2}))
+Bresidual residual 0 v = abs(v(x1.bl0) - v(x1.blb0) - v(level))
+
+.ic v(state)=0
+.ic v(x1.xcol.xc48.q)=0 v(x1.xcol.xc48.qb)={vddc}
+.ic v(x1.xcol.xc49.q)=0 v(x1.xcol.xc49.qb)={vddc}
+.ic v(x1.xcol.xc50.q)=0 v(x1.xcol.xc50.qb)={vddc}
+.ic v(x1.xcol.xc51.q)=0 v(x1.xcol.xc51.qb)={vddc}
+.ic v(x1.xcol.xc52.q)=0 v(x1.xcol.xc52.qb)={vddc}
+.ic v(x1.xcol.xc53.q)=0 v(x1.xcol.xc53.qb)={vddc}
+.ic v(x1.xcol.xc54.q)=0 v(x1.xcol.xc54.qb)={vddc}
+.ic v(x1.xcol.xc55.q)=0 v(x1.xcol.xc55.qb)={vddc}
+.ic v(x1.xcol.xc56.q)=0 v(x1.xcol.xc56.qb)={vddc}
+.ic v(x1.xcol.xc57.q)=0 v(x1.xcol.xc57.qb)={vddc}
+.ic v(x1.xcol.xc58.q)=0 v(x1.xcol.xc58.qb)={vddc}
+.ic v(x1.xcol.xc59.q)=0 v(x1.xcol.xc59.qb)={vddc}
+.ic v(x1.xcol.xc60.q)=0 v(x1.xcol.xc60.qb)={vddc}
+.ic v(x1.xcol.xc61.q)=0 v(x1.xcol.xc61.qb)={vddc}
+.ic v(x1.xcol.xc62.q)=0 v(x1.xcol.xc62.qb)={vddc}
+.ic v(x1.xcol.xc63.q)=0 v(x1.xcol.xc63.qb)={vddc}
+.ic v(x1.xlc1.q)=0 v(x1.xlc1.qb)={vddc}
+.ic v(x1.xlc2.q)=0 v(x1.xlc2.qb)={vddc}
+.ic v(x1.xlc3.q)=0 v(x1.xlc3.qb)={vddc}
+
+.control
+save v(vdd) v(state) v(seq_clk) v(x1.sae) v(residual) v(level) v(done) v(range)
++ v(off6) v(off5) v(off4) v(off3) v(off2) v(off1) v(off0)
+tran 0.2n 420n 0 2n
+
+* sweep result
+meas tran supply find v(vdd) at=1n
+meas tran offset_v find v(state) at=55n
+let offset_mv = offset_v * 1000
+
+* sequencer result
+meas tran done_v find v(done) at=419n
+meas tran range_v find v(range) at=419n
+meas tran b6 find v(off6) at=419n
+meas tran b5 find v(off5) at=419n
+meas tran b4 find v(off4) at=419n
+meas tran b3 find v(off3) at=419n
+meas tran b2 find v(off2) at=419n
+meas tran b1 find v(off1) at=419n
+meas tran b0 find v(off0) at=419n
+let half = supply / 2
+let steps = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
++ + 16*(b4 gt half) + 32*(b5 gt half) - 64*(b6 gt half)
+let seq_offset_mv = 1.25 * steps
+let seq_error_mv = abs(seq_offset_mv - offset_mv)
+let seq_range = range_v gt half
+let seq_done = done_v gt half
+
+* SAE edges from reset release on
+let above = (v(x1.sae) gt half) * (time gt 57n)
+let points = length(above)
+let rises = (above[1,points-1] - above[0,points-2]) gt 0
+let sae_count = mean(rises) * (points - 1)
+
+* settling just before each strobe
+meas tran strobe1 when v(seq_clk)='half' rise=1
+meas tran strobe2 when v(seq_clk)='half' rise=2
+meas tran strobe3 when v(seq_clk)='half' rise=3
+meas tran strobe4 when v(seq_clk)='half' rise=4
+meas tran strobe5 when v(seq_clk)='half' rise=5
+let before1 = strobe1 - 0.2e-9
+let before2 = strobe2 - 0.2e-9
+let before3 = strobe3 - 0.2e-9
+let before4 = strobe4 - 0.2e-9
+let before5 = strobe5 - 0.2e-9
+meas tran residual1 find v(residual) at=before1
+meas tran residual2 find v(residual) at=before2
+meas tran residual3 find v(residual) at=before3
+meas tran residual4 find v(residual) at=before4
+meas tran residual5 find v(residual) at=before5
+let settle_residual_mv_1 = residual1 * 1000
+let settle_residual_mv_2 = residual2 * 1000
+let settle_residual_mv_3 = residual3 * 1000
+let settle_residual_mv_4 = residual4 * 1000
+let settle_residual_mv_5 = residual5 * 1000
+
+echo "offset_mv = $&offset_mv"
+echo "seq_offset_mv = $&seq_offset_mv"
+echo "seq_error_mv = $&seq_error_mv"
+echo "seq_range = $&seq_range"
+echo "seq_done = $&seq_done"
+echo "sae_count = $&sae_count"
+echo "settle_residual_mv_1 = $&settle_residual_mv_1"
+echo "settle_residual_mv_2 = $&settle_residual_mv_2"
+echo "settle_residual_mv_3 = $&settle_residual_mv_3"
+echo "settle_residual_mv_4 = $&settle_residual_mv_4"
+echo "settle_residual_mv_5 = $&settle_residual_mv_5"
+.endc
+.end
