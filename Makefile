@@ -2,9 +2,21 @@
 
 BENCHES := pattern access wake sleep offset aggressor
 
-.PHONY: all rtl decks tt test signoff clean
+.PHONY: all tools rtl decks tt test signoff clean
 
-all: rtl decks
+all: tools rtl decks
+
+# Debian packages for any tool the machine lacks
+TOOLS := tclsh:tcl patch:patch iverilog:iverilog verilator:verilator yosys:yosys ngspice:ngspice
+
+tools:
+	@missing=""; for pair in $(TOOLS); do \
+	  command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
+	fi
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 
 include mk/rtl.mk
 

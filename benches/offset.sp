@@ -38,21 +38,22 @@ Vbgb bgb 0 {vddc}
 
 * Bisection state
 * Cstate holds the differential in volts. After each read, Bupdate moves it by
-* the window's step (64 mV/2^k) down if Q = 1 and up if Q = 0. The windows lie in
-* the low phases, where Q holds, and carry exactly step x 1 ns of area.
+* the window's step (64 mV/2^k) down if Q = 1 and up if Q = 0. Each window opens
+* 1.25 ns into a low phase, once a read that sat metastable until CLK fell has
+* still set Q, and carries exactly step x 1 ns of area.
 Cstate state 0 1p
 Rstate state 0 1e15
 Bupdate 0 state i = 1m * v(step) * ((v(q) > {vdd/2}) ? -1 : 1)
 Vstep step 0 pwl(
-+ 5.3n 0 5.31n 32m 6.3n 32m 6.31n 0
-+ 11.3n 0 11.31n 16m 12.3n 16m 12.31n 0
-+ 17.3n 0 17.31n 8m 18.3n 8m 18.31n 0
-+ 23.3n 0 23.31n 4m 24.3n 4m 24.31n 0
-+ 29.3n 0 29.31n 2m 30.3n 2m 30.31n 0
-+ 35.3n 0 35.31n 1m 36.3n 1m 36.31n 0
-+ 41.3n 0 41.31n 0.5m 42.3n 0.5m 42.31n 0
-+ 47.3n 0 47.31n 0.25m 48.3n 0.25m 48.31n 0
-+ 53.3n 0 53.31n 0.125m 54.3n 0.125m 54.31n 0)
++ 6.3n 0 6.31n 32m 7.3n 32m 7.31n 0
++ 12.3n 0 12.31n 16m 13.3n 16m 13.31n 0
++ 18.3n 0 18.31n 8m 19.3n 8m 19.31n 0
++ 24.3n 0 24.31n 4m 25.3n 4m 25.31n 0
++ 30.3n 0 30.31n 2m 31.3n 2m 31.31n 0
++ 36.3n 0 36.31n 1m 37.3n 1m 37.31n 0
++ 42.3n 0 42.31n 0.5m 43.3n 0.5m 43.31n 0
++ 48.3n 0 48.31n 0.25m 49.3n 0.25m 49.31n 0
++ 54.3n 0 54.31n 0.125m 55.3n 0.125m 55.31n 0)
 
 * bitline sources, 1 kohm each, opened after the sweep
 Bbl bl_source 0 v = {vdd - 0.1} + v(state)/2
@@ -61,7 +62,7 @@ Rbl bl_source bl_switch 1k
 Rblb blb_source blb_switch 1k
 Sbl bl_switch x1.bl0 connect 0 bench_switch
 Sblb blb_switch x1.blb0 connect 0 bench_switch
-Vconnect connect 0 pwl(0 1 55n 1 55.1n 0)
+Vconnect connect 0 pwl(0 1 56n 1 56.1n 0)
 .model bench_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
 * applied level and settling error
@@ -97,7 +98,7 @@ tran 0.2n 420n 0 2n
 
 * sweep result
 meas tran supply find v(vdd) at=1n
-meas tran offset_v find v(state) at=55n
+meas tran offset_v find v(state) at=56n
 let offset_mv = offset_v * 1000
 
 * sequencer result

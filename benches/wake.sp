@@ -97,61 +97,66 @@ foreach case a b c
   let vh = 0.5*vsup
   let expect = $datas[$kk]
 
-  * edges
-  let tpd = -1
-  let tclk1 = -1
-  let tclk2 = -1
-  meas tran tpd when v(pd)=$&vh fall=1
-  meas tran tclk1 when v(clk)=$&vh rise=1
-  meas tran tclk2 when v(clk)=$&vh rise=2
-
-  * VDDP at the first clock edge
-  let vclk = -1
-  meas tran vclk find v(x1.vddp) at=$&tclk1
-  let pct = 100*vclk/vsup
-
-  * sense decisions: the first output to rise past VDDP/2 after each edge
-  let dout = v(x1.out) - 0.5*v(x1.vddp)
-  let doutb = v(x1.outb) - 0.5*v(x1.vddp)
-  let tend = time[length(time)-1]
-  let tout1 = tend
-  let toutb1 = tend
-  let tout2 = tend
-  let toutb2 = tend
-  meas tran tout1 when dout=0 rise=1 from=$&tclk1 to=$&tclk2
-  meas tran toutb1 when doutb=0 rise=1 from=$&tclk1 to=$&tclk2
-  meas tran tout2 when dout=0 rise=1 from=$&tclk2
-  meas tran toutb2 when doutb=0 rise=1 from=$&tclk2
-  let tsense1 = tout1
-  let read1 = 1
-  if toutb1 lt tout1
-    let tsense1 = toutb1
-    let read1 = 0
-  end
-  let tsense2 = tout2
-  if toutb2 lt tout2
-    let tsense2 = toutb2
-  end
-
-  * Q at the end of the first cycle, and its toggle on the second read
-  let qend1 = -1
-  meas tran qend1 find v(q) at=$&tclk2
-  let tq2 = -1
-  meas tran tq2 when v(q)=$&vh cross=1 from=$&tclk2
-  let qend2 = -1
-  let tlate = tend - 0.2e-9
-  meas tran qend2 find v(q) at=$&tlate
-
-  * A measure that did not run leaves its preset value and fails the wake.
-  let valid = (tpd gt 0) * (tclk1 gt tpd) * (tclk2 gt tclk1) * (tsense1 lt tclk2)
-  let valid = valid * (tsense2 lt tend) * (tq2 gt tsense2)
-  let ok = valid * (read1 eq expect) * ((qend1 gt vh) eq expect) * ((qend2 gt vh) eq (1 - expect))
-  let first_read_ok = first_read_ok + ok
-
+  * Every measure below is guarded, because a failed one voids the run.
+  let clkhigh = v(clk) ge vh
+  let n = length(clkhigh)
+  let clkrises = mean(clkhigh[1,n-1] gt clkhigh[0,n-2])*(n-1)
+  let valid = 0
   let wake = 1000
-  if valid gt 0
-    let wake = ((tsense1 - tpd) + (tq2 - tsense2))*1e9
+  let pct = 0
+  let read1 = -1
+  let qend1 = -1
+  let qend2 = -1
+  let tsense1 = 0
+  let tsense2 = 0
+  let tq2 = 0
+  let glitch = 0
+  meas tran tpd when v(pd)=$&vh fall=1
+
+  if clkrises ge 2
+    meas tran tclk1 when v(clk)=$&vh rise=1
+    meas tran tclk2 when v(clk)=$&vh rise=2
+    meas tran vclk find v(x1.vddp) at=$&tclk1
+    let pct = 100*vclk/vsup
+
+    * sense-amplifier outputs late in each high phase, and Q
+    let tmid1 = tclk1 + 3.5e-9
+    let tmid2 = tclk2 + 3.5e-9
+    let dout = v(x1.out) - 0.5*v(x1.vddp)
+    let doutb = v(x1.outb) - 0.5*v(x1.vddp)
+    meas tran out0 find dout at=$&tclk1
+    meas tran outb0 find doutb at=$&tclk1
+    meas tran out1 find dout at=$&tmid1
+    meas tran outb1 find doutb at=$&tmid1
+    meas tran out2 find dout at=$&tmid2
+    meas tran outb2 find doutb at=$&tmid2
+    meas tran qend1 find v(q) at=$&tclk2
+    meas tran qend2 find v(q) at=$&tmid2
+
+    * Time a wake only if both reads resolved, opposite to each other, and Q toggled.
+    let read1 = out1 gt outb1
+    let split1 = (out1 gt 0) ne (outb1 gt 0)
+    let split2 = ((out2 gt 0) ne (outb2 gt 0)) * ((out2 gt outb2) ne read1)
+    let armed = (out0 lt 0) * (outb0 lt 0)
+    let toggled = (qend1 gt vh) ne (qend2 gt vh)
+    if split1 * split2 * armed * toggled gt 0
+      if read1 gt 0
+        meas tran tsense1 when dout=0 rise=1 from=$&tclk1 to=$&tmid1
+        meas tran glitch max doutb from=$&tclk1 to=$&tmid1
+        meas tran tsense2 when doutb=0 rise=1 from=$&tclk2 to=$&tmid2
+      else
+        meas tran tsense1 when doutb=0 rise=1 from=$&tclk1 to=$&tmid1
+        meas tran glitch max dout from=$&tclk1 to=$&tmid1
+        meas tran tsense2 when dout=0 rise=1 from=$&tclk2 to=$&tmid2
+      end
+      meas tran tq2 when v(q)=$&vh cross=1 from=$&tclk2 to=$&tmid2
+      let valid = 1
+      let wake = ((tsense1 - tpd) + (tq2 - tsense2))*1e9
+    end
   end
+
+  let ok = valid * (read1 eq expect) * ((qend1 gt vh) eq expect)
+  let first_read_ok = first_read_ok + ok
   if wake gt wake_worst
     let wake_worst = wake
   end
@@ -162,14 +167,12 @@ foreach case a b c
   * RDY drops after its first rise
   let above = v(rdy) ge vh
   let npts = length(above)
-  let before = above[0,npts-2]
-  let after = above[1,npts-1]
-  let falls = before gt after
+  let falls = above[0,npts-2] gt above[1,npts-1]
   let drops = mean(falls)*length(falls)
   let rdy_drops = rdy_drops + drops
 
   set wake_$case = "$&wake"
-  echo "case $case: vpark $parks[$kk] read $&read1 expect $&expect q1 $&qend1 q2 $&qend2 sense1 $&tsense1 latch_to_q $&tq2 - $&tsense2 drops $&drops"
+  echo "wake $case: read $&read1 q1 $&qend1 q2 $&qend2 sense1 $&tsense1 sense2 $&tsense2 q_edge $&tq2 loser_peak $&glitch"
 end
 
 echo "wake_ns = $&wake_worst"
