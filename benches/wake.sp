@@ -21,7 +21,7 @@ Btimer 0 tr I = 1e-3*max(u(v(rdy)-{0.5*vdd}), u(v(tr)-0.02))
 Ctimer tr 0 1p
 Rtimer tr 0 1e12
 
-* clock from RDY: 4 ns high, 4 ns low, 4 ns high
+* clock from RDY, 4 ns high, 4 ns low and 4 ns high
 * A B-source pwl extrapolates its end segments, so both ends are flat.
 Bclk clks 0 V = pwl(v(tr), -1,0, 0,0, 0.1,{vdd}, 4,{vdd}, 4.1,0, 8,0, 8.1,{vdd}, 12,{vdd}, 12.1,0, 100,0)
 Rclk clks clk 100
@@ -43,7 +43,7 @@ Vbgb bgb 0 {vddc*d63}
 X1 vdd vddc 0 0 0 0 clk high high high high high a0 low low low high low low low
 + low low low low low pd itest q rdy bg bgb readpath
 
-* stored data: row 63 and the load columns hold d63, rows 48 to 62 the opposite
+* stored data, d63 in row 63 and the load columns and the opposite in rows 48 to 62
 .ic v(x1.xcol.xc48.q)={vddc*(1-d63)} v(x1.xcol.xc48.qb)={vddc*d63}
 .ic v(x1.xcol.xc49.q)={vddc*(1-d63)} v(x1.xcol.xc49.qb)={vddc*d63}
 .ic v(x1.xcol.xc50.q)={vddc*(1-d63)} v(x1.xcol.xc50.qb)={vddc*d63}
@@ -64,7 +64,7 @@ X1 vdd vddc 0 0 0 0 clk high high high high high a0 low low low high low low low
 .ic v(x1.xlc2.q)={vddc*d63} v(x1.xlc2.qb)={vddc*(1-d63)}
 .ic v(x1.xlc3.q)={vddc*d63} v(x1.xlc3.qb)={vddc*(1-d63)}
 
-* power-down state: VDDP, bitlines, data lines and replica bitline at vpark
+* VDDP, bitlines, data lines and replica bitline at vpark in power-down
 .ic v(x1.vddp)={vpark} v(x1.xrt.rbl)={vpark}
 .ic v(x1.bl0)={vpark} v(x1.blb0)={vpark} v(x1.xcol.blf)={vpark} v(x1.xcol.blbf)={vpark}
 .ic v(x1.bl1)={vpark} v(x1.blb1)={vpark} v(x1.blf1)={vpark} v(x1.blbf1)={vpark}
@@ -100,7 +100,7 @@ foreach case a b c
   * Every measure below is guarded, because a failed one voids the run.
   let clkhigh = v(clk) ge vh
   let n = length(clkhigh)
-  let clkrises = mean(clkhigh[1,n-1] gt clkhigh[0,n-2])*(n-1)
+  let clkrises = floor(mean(clkhigh[1,n-1] gt clkhigh[0,n-2])*(n-1) + 0.5)
   let valid = 0
   let wake = 1000
   let pct = 0
@@ -124,34 +124,44 @@ foreach case a b c
     let tmid2 = tclk2 + 3.5e-9
     let dout = v(x1.out) - 0.5*v(x1.vddp)
     let doutb = v(x1.outb) - 0.5*v(x1.vddp)
-    meas tran out0 find dout at=$&tclk1
-    meas tran outb0 find doutb at=$&tclk1
     meas tran out1 find dout at=$&tmid1
     meas tran outb1 find doutb at=$&tmid1
     meas tran out2 find dout at=$&tmid2
     meas tran outb2 find doutb at=$&tmid2
+    meas tran outlow1 min dout from=$&tclk1 to=$&tmid1
+    meas tran outblow1 min doutb from=$&tclk1 to=$&tmid1
+    meas tran outlow2 min dout from=$&tclk2 to=$&tmid2
+    meas tran outblow2 min doutb from=$&tclk2 to=$&tmid2
     meas tran qend1 find v(q) at=$&tclk2
     meas tran qend2 find v(q) at=$&tmid2
 
     * Time a wake only if both reads resolved, opposite to each other, and Q toggled.
+    * Both outputs can still be high from the power-up at the first edge, so the
+    * decision is the last rise of the winning output in the high phase.
     let read1 = out1 gt outb1
     let split1 = (out1 gt 0) ne (outb1 gt 0)
     let split2 = ((out2 gt 0) ne (outb2 gt 0)) * ((out2 gt outb2) ne read1)
-    let armed = (out0 lt 0) * (outb0 lt 0)
+    let armed = read1*(outlow1 lt 0)*(outblow2 lt 0) + (1 - read1)*(outblow1 lt 0)*(outlow2 lt 0)
     let toggled = (qend1 gt vh) ne (qend2 gt vh)
     if split1 * split2 * armed * toggled gt 0
       if read1 gt 0
-        meas tran tsense1 when dout=0 rise=1 from=$&tclk1 to=$&tmid1
-        meas tran glitch max doutb from=$&tclk1 to=$&tmid1
-        meas tran tsense2 when doutb=0 rise=1 from=$&tclk2 to=$&tmid2
+        meas tran tsense1 when dout=0 rise=last from=$&tclk1 to=$&tmid1
+        meas tran tsense2 when doutb=0 rise=last from=$&tclk2 to=$&tmid2
       else
-        meas tran tsense1 when doutb=0 rise=1 from=$&tclk1 to=$&tmid1
-        meas tran glitch max dout from=$&tclk1 to=$&tmid1
-        meas tran tsense2 when dout=0 rise=1 from=$&tclk2 to=$&tmid2
+        meas tran tsense1 when doutb=0 rise=last from=$&tclk1 to=$&tmid1
+        meas tran tsense2 when dout=0 rise=last from=$&tclk2 to=$&tmid2
       end
       meas tran tq2 when v(q)=$&vh cross=1 from=$&tclk2 to=$&tmid2
       let valid = 1
       let wake = ((tsense1 - tpd) + (tq2 - tsense2))*1e9
+
+      * peak of the losing output around the first decision
+      let tnear = tsense1 - 0.3e-9
+      if read1 gt 0
+        meas tran glitch max doutb from=$&tnear to=$&tmid1
+      else
+        meas tran glitch max dout from=$&tnear to=$&tmid1
+      end
     end
   end
 
@@ -168,7 +178,7 @@ foreach case a b c
   let above = v(rdy) ge vh
   let npts = length(above)
   let falls = above[0,npts-2] gt above[1,npts-1]
-  let drops = mean(falls)*length(falls)
+  let drops = floor(mean(falls)*length(falls) + 0.5)
   let rdy_drops = rdy_drops + drops
 
   set wake_$case = "$&wake"

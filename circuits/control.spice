@@ -6,17 +6,17 @@
 * input latches
 * Transparent while CLK is low and closed from the rising edge, so address,
 * column, WE and D may change once the hold time after the edge has passed.
-XLA5 A5 CLK VSS VSS VDDP VDDP a5 sky130_fd_sc_hd__dlxtn_1
-XLA4 A4 CLK VSS VSS VDDP VDDP a4 sky130_fd_sc_hd__dlxtn_1
-XLA3 A3 CLK VSS VSS VDDP VDDP a3 sky130_fd_sc_hd__dlxtn_1
-XLA2 A2 CLK VSS VSS VDDP VDDP a2 a2n sky130_fd_sc_hd__dlxbn_1
-XLA1 A1 CLK VSS VSS VDDP VDDP a1 a1n sky130_fd_sc_hd__dlxbn_1
-XLA0 A0 CLK VSS VSS VDDP VDDP a0 a0n sky130_fd_sc_hd__dlxbn_1
-XLC3 COL3 CLK VSS VSS VDDP VDDP col3 SEL_B3 sky130_fd_sc_hd__dlxbn_1
-XLC2 COL2 CLK VSS VSS VDDP VDDP col2 SEL_B2 sky130_fd_sc_hd__dlxbn_1
-XLC1 COL1 CLK VSS VSS VDDP VDDP col1 SEL_B1 sky130_fd_sc_hd__dlxbn_1
-XLC0 COL0 CLK VSS VSS VDDP VDDP col0 col0n sky130_fd_sc_hd__dlxbn_1
-XLWE WE CLK VSS VSS VDDP VDDP we wen sky130_fd_sc_hd__dlxbn_1
+XLA5 A5 CLK VSS VSS VDDP VDDP a5_held sky130_fd_sc_hd__dlxtn_1
+XLA4 A4 CLK VSS VSS VDDP VDDP a4_held sky130_fd_sc_hd__dlxtn_1
+XLA3 A3 CLK VSS VSS VDDP VDDP a3_held sky130_fd_sc_hd__dlxtn_1
+XLA2 A2 CLK VSS VSS VDDP VDDP a2_held a2n sky130_fd_sc_hd__dlxbn_1
+XLA1 A1 CLK VSS VSS VDDP VDDP a1_held a1n sky130_fd_sc_hd__dlxbn_1
+XLA0 A0 CLK VSS VSS VDDP VDDP a0_held a0n sky130_fd_sc_hd__dlxbn_1
+XLC3 COL3 CLK VSS VSS VDDP VDDP col3_held SEL_B3 sky130_fd_sc_hd__dlxbn_1
+XLC2 COL2 CLK VSS VSS VDDP VDDP col2_held SEL_B2 sky130_fd_sc_hd__dlxbn_1
+XLC1 COL1 CLK VSS VSS VDDP VDDP col1_held SEL_B1 sky130_fd_sc_hd__dlxbn_1
+XLC0 COL0 CLK VSS VSS VDDP VDDP col0_held col0n sky130_fd_sc_hd__dlxbn_1
+XLWE WE CLK VSS VSS VDDP VDDP we_held wen sky130_fd_sc_hd__dlxbn_1
 XLD D CLK VSS VSS VDDP VDDP DW sky130_fd_sc_hd__dlxtn_1
 
 * wordline enable
@@ -28,13 +28,13 @@ XG2 SAE wen clkb VSS VSS VDDP VDDP wlen sky130_fd_sc_hd__a21oi_2
 
 * row decode, settled during the low phase
 XD0 a2n a1n a0n VSS VSS VDDP VDDP dec0 sky130_fd_sc_hd__and3_1
-XD1 a2n a1n a0 VSS VSS VDDP VDDP dec1 sky130_fd_sc_hd__and3_1
-XD2 a2n a1 a0n VSS VSS VDDP VDDP dec2 sky130_fd_sc_hd__and3_1
-XD3 a2n a1 a0 VSS VSS VDDP VDDP dec3 sky130_fd_sc_hd__and3_1
-XD4 a2 a1n a0n VSS VSS VDDP VDDP dec4 sky130_fd_sc_hd__and3_1
-XD5 a2 a1n a0 VSS VSS VDDP VDDP dec5 sky130_fd_sc_hd__and3_1
-XD6 a2 a1 a0n VSS VSS VDDP VDDP dec6 sky130_fd_sc_hd__and3_1
-XD7 a2 a1 a0 VSS VSS VDDP VDDP dec7 sky130_fd_sc_hd__and3_1
+XD1 a2n a1n a0_held VSS VSS VDDP VDDP dec1 sky130_fd_sc_hd__and3_1
+XD2 a2n a1_held a0n VSS VSS VDDP VDDP dec2 sky130_fd_sc_hd__and3_1
+XD3 a2n a1_held a0_held VSS VSS VDDP VDDP dec3 sky130_fd_sc_hd__and3_1
+XD4 a2_held a1n a0n VSS VSS VDDP VDDP dec4 sky130_fd_sc_hd__and3_1
+XD5 a2_held a1n a0_held VSS VSS VDDP VDDP dec5 sky130_fd_sc_hd__and3_1
+XD6 a2_held a1_held a0n VSS VSS VDDP VDDP dec6 sky130_fd_sc_hd__and3_1
+XD7 a2_held a1_held a0_held VSS VSS VDDP VDDP dec7 sky130_fd_sc_hd__and3_1
 
 * timed predecode
 XX0 wlen dec0 VSS VSS VDDP VDDP XA0 sky130_fd_sc_hd__and2_2
@@ -59,14 +59,14 @@ XRLN VSS RSTART VSS VSS sky130_fd_pr__nfet_01v8 w=7.0 l=0.15 ad=1.89 as=1.89 pd=
 CwRST RSTART VSS 6f
 
 * static predecode, drawn groups only
-XY6 a3 a5 a4 VSS VSS VDDP VDDP XB6 sky130_fd_sc_hd__and3b_1
-XY7 a5 a4 a3 VSS VSS VDDP VDDP XB7 sky130_fd_sc_hd__and3_1
+XY6 a3_held a5_held a4_held VSS VSS VDDP VDDP XB6 sky130_fd_sc_hd__and3b_1
+XY7 a5_held a4_held a3_held VSS VSS VDDP VDDP XB7 sky130_fd_sc_hd__and3_1
 
 * precharge, replica start, column select, write, injector
 XPRE CLK TM VSS VSS VDDP VDDP PRE_B sky130_fd_sc_hd__or2_2
 XRPR CLK VSS VSS VDDP VDDP RPRE_B sky130_fd_sc_hd__buf_1
-XSEL0 col0 TM VSS VSS VDDP VDDP SEL_B0 sky130_fd_sc_hd__nor2_1
-XWR TM CLK we VSS VSS VDDP VDDP WRITE sky130_fd_sc_hd__and3b_1
+XSEL0 col0_held TM VSS VSS VDDP VDDP SEL_B0 sky130_fd_sc_hd__nor2_1
+XWR TM CLK we_held VSS VSS VDDP VDDP WRITE sky130_fd_sc_hd__and3b_1
 XINJ TM VSS VSS VDDP VDDP INJ_EN sky130_fd_sc_hd__buf_1
 
 * row drivers of the six undrawn groups on each timed line
