@@ -10,8 +10,8 @@ Vddc vddc 0 {vddc}
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
-* read clock, eight reads, 3 ns high and 3 ns low
-Vclk clk_source 0 pulse(0 {vdd} 2n 0.1n 0.1n 2.9n 6n 8)
+* read clock, seven reads, 3 ns high and 3 ns low
+Vclk clk_source 0 pulse(0 {vdd} 2n 0.1n 0.1n 2.9n 6n 7)
 Rclk clk_source clk 100
 
 * read path, column 0, no drawn row, read
@@ -47,20 +47,20 @@ Xprobe probe_in probe_agg vdd 0 aggressor
 Cprobe probe_agg 0 1.51f
 
 * Bisection state
-* As in the offset bench, eight reads from 0 with steps of 32 mV/2^k, each
-* window 1.25 ns into a low phase and exactly step x 1 ns in area.
+* As in the offset bench, but seven reads from 0 with steps of 16 mV/2^k, which
+* covers +-16 mV. Each window opens 1.25 ns into a low phase and is exactly
+* step x 1 ns in area.
 Cstate state 0 1p
 Rstate state 0 1e15
 Bupdate 0 state i = 1m * v(step) * ((v(q) > {vdd/2}) ? -1 : 1)
 Vstep step 0 pwl(
-+ 6.3n 0 6.31n 16m 7.3n 16m 7.31n 0
-+ 12.3n 0 12.31n 8m 13.3n 8m 13.31n 0
-+ 18.3n 0 18.31n 4m 19.3n 4m 19.31n 0
-+ 24.3n 0 24.31n 2m 25.3n 2m 25.31n 0
-+ 30.3n 0 30.31n 1m 31.3n 1m 31.31n 0
-+ 36.3n 0 36.31n 0.5m 37.3n 0.5m 37.31n 0
-+ 42.3n 0 42.31n 0.25m 43.3n 0.25m 43.31n 0
-+ 48.3n 0 48.31n 0.125m 49.3n 0.125m 49.31n 0)
++ 6.3n 0 6.31n 8m 7.3n 8m 7.31n 0
++ 12.3n 0 12.31n 4m 13.3n 4m 13.31n 0
++ 18.3n 0 18.31n 2m 19.3n 2m 19.31n 0
++ 24.3n 0 24.31n 1m 25.3n 1m 25.31n 0
++ 30.3n 0 30.31n 0.5m 31.3n 0.5m 31.31n 0
++ 36.3n 0 36.31n 0.25m 37.3n 0.25m 37.31n 0
++ 42.3n 0 42.31n 0.125m 43.3n 0.125m 43.31n 0)
 
 * bitline sources, 1 kohm each
 Bbl bl_source 0 v = {vdd - 0.1} + v(state)/2
@@ -115,10 +115,10 @@ save v(vdd) v(state) v(x1.sae) v(suba) v(subb) v(agg_guarded) v(agg_unguarded)
 * Runs
 * 0 to 2 guarded, 3 to 5 unguarded, each without an edge, with AGG rising at
 * SAE and with AGG falling at SAE, then 6 and 7 the known step at 0 and 20 mV.
-let offsets = vector(8)
-let skews = vector(8)
-let differential = vector(8)
-let common = vector(8)
+let offsets = vector(8) * 0
+let skews = vector(8) * 0
+let differential = vector(8) * 0
+let common = vector(8) * 0
 let run = 0
 let vdd_level = @vdd[dc]
 let sae_first = 0
@@ -134,17 +134,17 @@ foreach network 1 2
     alter rlink_unguarded_a = $&unguarded
     alter rlink_unguarded_b = $&unguarded
 
-    * AGG is low at rest and leaves the SAE edge after 3 ns
+    * AGG edge on the 50% point of SAE, and back 3 ns later in the low phase
     let v_rest = vdd_level * ($edge ge 0)
     let v_edge = vdd_level * ($edge le 0)
     let delay = rise_delay * ($edge eq 1) + fall_delay * ($edge eq -1)
     let start = (sae_first - delay - 50e-12) * ($edge ne 0)
-    alter @vaggressor[pulse] = [ $&v_rest $&v_edge $&start 100e-12 100e-12 3e-9 6e-9 8 ]
+    alter @vaggressor[pulse] = [ $&v_rest $&v_edge $&start 100e-12 100e-12 3e-9 6e-9 7 ]
 
-    tran 0.2n 50n 0 2n
+    tran 0.2n 44n 0 2n
     meas tran supply find v(vdd) at=1n
     let half = supply / 2
-    meas tran offset_v find v(state) at=49.5n
+    meas tran offset_v find v(state) at=43.5n
     meas tran sae_cross when v(x1.sae)='half' rise=1
     let offsets[run] = offset_v * 1000
     let differential[run] = vecmax(abs(v(suba) - v(subb))) * 1000
@@ -175,12 +175,12 @@ alter rlink_unguarded_a = 1e12
 alter rlink_unguarded_b = 1e12
 alter rlink_step_a = 0.01
 alter rlink_step_b = 0.01
-alter @vaggressor[pulse] = [ $&vdd_level $&vdd_level 0 100e-12 100e-12 3e-9 6e-9 8 ]
+alter @vaggressor[pulse] = [ $&vdd_level $&vdd_level 0 100e-12 100e-12 3e-9 6e-9 7 ]
 foreach step 0 10m
   alter vstep_a dc = $step
   alter vstep_b dc = -$step
-  tran 0.2n 50n 0 2n
-  meas tran offset_v find v(state) at=49.5n
+  tran 0.2n 44n 0 2n
+  meas tran offset_v find v(state) at=43.5n
   let offsets[run] = offset_v * 1000
   let run = run + 1
 end
@@ -206,6 +206,7 @@ let offset_guarded_mv = offsets[0]
 let offset_unguarded_mv = offsets[3]
 let offset_tied_mv = offsets[6]
 let edge_skew_ps = vecmax(abs(skews))
+let bisection_in_range = vecmax(abs(offsets)) lt 15.8
 let sub_differential_guarded_mv = vecmax(differential[0,2])
 let sub_differential_unguarded_mv = vecmax(differential[3,5])
 let sub_common_guarded_mv = vecmax(common[0,2])
@@ -223,6 +224,7 @@ echo "offset_guarded_mv = $&offset_guarded_mv"
 echo "offset_unguarded_mv = $&offset_unguarded_mv"
 echo "offset_tied_mv = $&offset_tied_mv"
 echo "edge_skew_ps = $&edge_skew_ps"
+echo "bisection_in_range = $&bisection_in_range"
 echo "sub_differential_guarded_mv = $&sub_differential_guarded_mv"
 echo "sub_differential_unguarded_mv = $&sub_differential_unguarded_mv"
 echo "sub_common_guarded_mv = $&sub_common_guarded_mv"

@@ -18,23 +18,27 @@ set last [expr {48 + $rows}]
 for {set row 48} {$row < $last} {incr row} {lappend checker_rows $row}
 
 # cycle list: write pass, read pass, inverse write pass, inverse read pass
+# Each cycle is {row write D expected}. A read drives D opposite to the stored
+# bit, so a write that leaks into a read cycle corrupts the row it reads.
 set cycles [list]
 foreach {invert} {0 1} {
     foreach write {1 0} {
         foreach row $checker_rows {
-            lappend cycles [list $row $write [expr {($row % 2) ^ $invert}]]
+            set bit [expr {($row % 2) ^ $invert}]
+            lappend cycles [list $row $write [expr {$write ? $bit : 1 - $bit}] $bit]
         }
     }
 }
 
 # A pin holds its cycle's value from setup before the edge to hold after it,
-# and the opposite value (another drawn row, column 1, the other WE and D) elsewhere.
+# and elsewhere the values that would do harm if they got through: another
+# drawn row of the other checkerboard phase (so a write of the cycle's D
+# stores it wrong), column 1 and the other WE.
 proc pin_value {cycle pin valid} {
-    lassign $cycle row write data
+    lassign $cycle row write data expected
     if {!$valid} {
         set row [expr {$row ^ 15}]
         set write [expr {1 - $write}]
-        set data [expr {1 - $data}]
     }
     switch -glob -- $pin {
         A*   {return [expr {($row >> [string range $pin 1 end]) & 1}]}
@@ -112,11 +116,11 @@ puts "meas tran supply find v(vdd) at=1n"
 puts "let ok = 0"
 set index 0
 foreach cycle $cycles {
-    lassign $cycle row write data
+    lassign $cycle row write data expected
     if {!$write} {
         set sample [expr {$start + $index * $period + $period / 2 - 0.2}]
         puts "meas tran q$index find v(q) at=[format %.3fn $sample]"
-        if {$data} {
+        if {$expected} {
             puts "let ok = ok + (q$index gt supply / 2)"
         } else {
             puts "let ok = ok + (q$index lt supply / 2)"

@@ -76,6 +76,8 @@ check "write enable and data at the edges" {
     expect "D for row 49, first pass" [pwl_at $generated d 28.0e-9 1.8] 1.8
     expect "D for row 49, inverse pass" [pwl_at $generated d 284.0e-9 1.8] 0
     expect "WE just after hold, cycle 0" [pwl_at $generated we 20.4e-9 1.8] 0
+    expect "D in the read of row 48, which holds 0" [pwl_at $generated d 148.0e-9 1.8] 1.8
+    expect "D in the inverse read of row 48, which holds 1" [pwl_at $generated d 404.0e-9 1.8] 0
 }
 
 # read checks: 32 reads, expected values alternate over the rows

@@ -9,3 +9,11 @@ The offset bench is therefore one transient. Nine normal reads come first, and t
 ## A metastable first read moved the state half a step
 
 In the run without mismatch the first read is a perfect tie, and Q only settled 0.45 ns after CLK fell. The update window then opened at 0.25 ns into the low phase and integrated with both signs, so the state moved -18.4 mV instead of -32 mV. The windows now open 1.25 ns into the low phase. A read that stays metastable to the end of the high phase still resolves when SAE falls, and either answer is a valid step for a read that close to the trip point.
+
+## The body-effect loop ran away in the transient
+
+The aggressor bench holds two copies of a latch NMOS at 20 uA and VDS = 0.9 V with a gain of 1000 from the drain to the gate. The operating point was right, but the transient saw the gate-drain capacitance multiplied by the loop gain as a negative capacitance on the drain, and the gates ran to 33 V. The prediction read 36.6 mV and the run took a minute longer. A 1 nF capacitor on each drain now outweighs that term, and the prediction reads 4.45 mV, as in the body-step testbench.
+
+## Test-mode levels arrive low at SAE
+
+In test mode the bitlines follow the tap string, and in the 0.8 ns between the rising edge of CLK and SAE both dip, by 3.8 mV (pulled BL at level -20 mV) and 5.2 mV (reference BLB). The pulled bitline sits behind up to 7.5 kohm of string and two switches and the reference bitline behind tap 0 and two switches, so the reference follows the disturbance faster. Just before SAE the differential is about 7% below the applied level (-18.6 mV at the bitlines and -18.5 mV at the data lines for an applied -20 mV, against -19.86 mV settled). The sequencer therefore reports offsets about 7% too large, on top of its 1.25 mV quantization. With a -8.9 mV offset it reported -11.25 mV (error 2.4 mV). Moving the sweep's common level from VDD - 0.1 V to VDD - 0.02 V moved that offset by only 0.25 mV, so the common level is not the cause.

@@ -2,7 +2,7 @@
 
 ## Address inputs power VDDP in power-down
 
-In `control`, the latch outputs a5 to a0, col3 to col0 and we have the same names as the ports A5 to A0, COL3 to COL0 and WE. SPICE node names ignore case, so each input latch has its output tied to its own input pin. While the latch is transparent and VDDP is up, the input simply drives the latch output, so reads still work. In power-down, an input held high feeds VDDP through the drain-to-body junction of the latch's output PMOS. With A[5:1] and COL0 driven through one 100 ohm source and VDDP held at 0 V, that source delivered 6.6 mA at tt, and VDDP rose to 0.92 V within 0.9 ns of the start of the transient with PD still high. In a settled power-down at ff, VDDP sat at 1.97 V and the high inputs supplied 10.9 uA, where the sleep row allows 2 uA from VDD. The fix is to rename the latch outputs in `control` (for example a5_l and col0_l). Until then, the wake testbench keeps the address low in power-down and raises it with the release of PD, and the sleep testbench holds every input low.
+In `control`, the latch outputs a5 to a0, col3 to col0 and we have the same names as the ports A5 to A0, COL3 to COL0 and WE. SPICE node names ignore case, so each input latch has its output tied to its own input pin. While the latch is transparent and VDDP is up, the input simply drives the latch output, so reads still work. In power-down, an input held high feeds VDDP through the drain-to-body junction of the latch's output PMOS. With A[5:1] and COL0 driven through one 100 ohm source and VDDP held at 0 V, that source delivered 6.6 mA at tt, and VDDP rose to 0.92 V within 0.9 ns of the start of the transient with PD still high. In a settled power-down at ff, VDDP sat at 1.97 V and the high inputs supplied 10.9 uA, where the sleep row allows 2 uA from VDD. The latch outputs in `control` are now named a5_held, col0_held and so on, so the pins reach only latch inputs. The wake testbench still keeps the address low in power-down and raises it with the release of PD, and the sleep testbench holds every input low. The pattern testbench, whose inputs change right after the hold time, read back all 32 bits before the fix only because each input also drove its own latch output.
 
 ## RDY rises before the sense amplifier is precharged
 
