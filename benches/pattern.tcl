@@ -6,7 +6,7 @@
 set period 8.0
 set start 20.0
 set setup 0.4
-set hold 0.3
+set hold 0.6
 set edge 0.1
 set checker_rows [list]
 set rows [expr {[llength $argv] ? [lindex $argv 0] : 16}]

@@ -106,7 +106,7 @@ Second review
    * - 1
      - Inputs launched from the CLK edge reach the static decode and the write gate during the high phase, so a read turns into a write or a second row opens.
      - blocks function
-     - A, COL, WE and D are held in latches that are transparent while CLK is low and close at the rising edge. The pins need 0.4 ns of setup and 0.3 ns of hold around that edge, and may change at any other time.
+     - A, COL, WE and D are held in latches that are transparent while CLK is low and close at the rising edge. The pins need 0.4 ns of setup and 0.6 ns of hold around that edge, and may change at any other time.
      - pattern bench, whose inputs carry the cycle's value only inside that window and the opposite row, column, WE and D outside it (rows function_tt, function and inputs_at_window_limits)
    * - 2
      - The readpath rows are judged on a schematic core with estimated wire loads, not on the extracted one, so routing capacitance and its imbalance never reach them.

@@ -59,12 +59,12 @@ check "pattern deck matches its generator" {
 check "row 48 at the first edge, another drawn row outside its window" {
     expect "address at 20.0 ns" [address_at $generated 20.0e-9] 48
     expect "address at 19.5 ns" [address_at $generated 19.5e-9] [expr {48 ^ 15}]
-    expect "address at 20.4 ns" [address_at $generated 20.4e-9] [expr {48 ^ 15}]
+    expect "address at 20.7 ns" [address_at $generated 20.7e-9] [expr {48 ^ 15}]
 }
 check "row 53 in the sixth cycle, both orders of the window edges" {
     expect "address at 60.0 ns" [address_at $generated 60.0e-9] 53
     expect "address at 59.65 ns" [address_at $generated 59.65e-9] 53
-    expect "address at 60.25 ns" [address_at $generated 60.25e-9] 53
+    expect "address at 60.55 ns" [address_at $generated 60.55e-9] 53
     # before the window the pins still carry the last cycle's opposite row
     expect "address at 59.5 ns" [address_at $generated 59.5e-9] [expr {52 ^ 15}]
 }
@@ -75,7 +75,7 @@ check "write enable and data at the edges" {
     expect "WE in cycle 16" [pwl_at $generated we 148.0e-9 1.8] 0
     expect "D for row 49, first pass" [pwl_at $generated d 28.0e-9 1.8] 1.8
     expect "D for row 49, inverse pass" [pwl_at $generated d 284.0e-9 1.8] 0
-    expect "WE just after hold, cycle 0" [pwl_at $generated we 20.4e-9 1.8] 0
+    expect "WE just after hold, cycle 0" [pwl_at $generated we 20.7e-9 1.8] 0
     expect "D in the read of row 48, which holds 0" [pwl_at $generated d 148.0e-9 1.8] 1.8
     expect "D in the inverse read of row 48, which holds 1" [pwl_at $generated d 404.0e-9 1.8] 0
 }
