@@ -35,7 +35,21 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. The leaf blocks 
 
 Values at the typical corner (1.8 V, 27 C) on the schematic with estimated wire loads, from the run named in the last column. The limits are the specification's.
 
-RESULTS_TABLE
+| Figure | Limit | Value at tt | Source | Run |
+|---|---|---|---|---|
+| pattern.bits_ok (function_tt) | at least 32 | 32 | schematic | pattern testbench at tt, hold 0.6 ns (22:58 UTC) |
+| access.access_ns | at most 4.0 ns (stretch 2.5) | 1.30 ns (2.12 at ss) | schematic | full run |
+| access.energy_pj | at most 1.0 pJ | 1.69 pJ, not met | schematic | full run |
+| offset.offset_mv, sigma of 30 samples | at most 10 mV (stretch 6) | 5.94 mV | schematic | full run |
+| offset.seq_error_mv, worst of 30 samples | at most 3 mV | 2.38 mV | schematic | full run |
+| wake.wake_ns | at most 15 ns | 3.43 ns (5.89 at ss) | schematic | full run |
+| sleep.ipd_ua | at most 2 uA at ff | 0.021 uA at ff | schematic | full run |
+| aggressor.shift_guarded_mv | at most 5 mV | 0 mV (bisection step 0.25 mV) | schematic | full run |
+| aggressor.shift_unguarded_mv | printed | 0.25 mV | schematic | full run |
+| model.access_error_pct | at most 10% | not built | | |
+| sequencer and flow rows | | not built | | |
+
+"Full run" is `signoff run signoff/readpath.toml -j 8` of 22:32 UTC on 2026-12-24, with the circuits of this revision and the pattern testbench held for 0.3 ns. That run read 30 of 32 bits at ss, which led to the 0.6 ns hold time now in the pins table. Every figure is on schematics with estimated wire loads, since no block is drawn yet.
 
 Read energy by supply group, from a scratch copy of the access testbench at tt that fed each group from its own supply (the groups add up to the access figure within 0.1 pJ):
 
@@ -79,24 +93,24 @@ Both install any missing Debian package (Tcl, Icarus Verilog, Verilator, Yosys, 
 | PD | input | power-down |
 | ITEST | analog | bottom of the tap string, where the tester sinks I_TEST |
 | Q | output | read data, VDD domain, 0 in power-down |
-| RDY | output | high from the first time VDDP is within 7% of VDD with the replica bitline precharged, until the next power-down |
+| RDY | output | high from the first time VDDP is above 93% of VDD with the replica bitline precharged, until the next power-down |
 
 A, COL, WE and D are latched while CLK is high. They must be valid from 0.4 ns before to 0.6 ns after the rising edge of CLK and may change at any other time. The pattern testbench drives them at exactly these limits.
 
 ## Testbench CPU time
 
-CPU time of one run at tt, measured on this machine with one thread.
+Time of one run at tt. The first column was measured with the testbench alone on an idle machine, and the second is the wall time of the same run inside the whole `signoff run` of 22:32 UTC on 2026-12-24, with eight runs sharing the eight cores.
 
-| Testbench | Simulated | CPU time |
-|---|---|---|
-| pattern | 533 ns, 64 cycles | 185 s |
-| access | 37 ns | 28 s |
-| wake | three wakes of about 20 ns | 45 s |
-| sleep | operating point and 2 us | 11 s |
-| offset | nine sweep reads and one sequencer search, 420 ns | 104 to 155 s a sample |
-| aggressor | seven bisections | 315 s |
+| Testbench | Simulated | Alone (s) | In the full run (s) | Plan's share |
+|---|---|---|---|---|
+| pattern | 533 ns, 64 cycles | 185 | 357 | 4 min a corner |
+| access | 37 ns | 28 | 60 | 1 min a corner |
+| wake | three wakes of about 20 ns | 45 | 35 | 1 min a corner |
+| sleep | operating point and 2 us (ff) | 11 | 9 | 2 min |
+| offset | nine sweep reads and one sequencer search, 420 ns | 104 | 152 to 182 a sample | 2 min a sample |
+| aggressor | seven bisections | 315 | 170 | 5 min |
 
-The plan's CI budget gives the offset testbench 2 minutes a sample and the aggressor testbench 5 minutes. Under load the offset testbench reaches 155 s, 35 s over its share, and the aggressor testbench is 15 s over.
+The offset testbench is over its share when the cores are shared, by up to 62 s a sample, and the pattern testbench by up to 117 s a corner. The whole `signoff run`, with the planted fault, took 23 minutes on 8 cores, inside the 30 minute aim.
 
 ## Open items
 
