@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the read path was reviewed against the specification before design work started, and a second reading of the plan added four cases. Each row gives the failing case, how serious it was, what the design does about it and which test or run shows that the fix holds. Rows marked pending are in ``signoff/pending`` until the part that covers them is built.
+The plan of the read path was reviewed by reading and hand calculation against the specification before design work started, and a second reading of the plan added four cases. Each row gives the failing case, how serious it was, what the design does about it and which test or run shows that the fix holds. Rows marked pending are in ``signoff/pending`` until the part that covers them is built.
 
 Plan review
 -----------

@@ -37,7 +37,7 @@ Values at the typical corner (1.8 V, 27 C) on the schematic with estimated wire 
 
 | Figure | Limit | Value at tt | Source | Run |
 |---|---|---|---|---|
-| pattern.bits_ok (function_tt) | at least 32 | 32 | schematic | pattern testbench at tt, hold 0.6 ns (22:58 UTC) |
+| pattern.bits_ok (function_tt) | at least 32 | 32 (32 at every corner) | schematic | full run |
 | access.access_ns | at most 4.0 ns (stretch 2.5) | 1.30 ns (2.12 at ss) | schematic | full run |
 | access.energy_pj | at most 1.0 pJ | 1.69 pJ, not met | schematic | full run |
 | offset.offset_mv, sigma of 30 samples | at most 10 mV (stretch 6) | 5.94 mV | schematic | full run |
@@ -49,9 +49,9 @@ Values at the typical corner (1.8 V, 27 C) on the schematic with estimated wire 
 | model.access_error_pct | at most 10% | not built | | |
 | sequencer and flow rows | | not built | | |
 
-"Full run" is `signoff run signoff/readpath.toml -j 8` of 22:32 UTC on 2026-12-24, with the circuits of this revision and the pattern testbench held for 0.3 ns. That run read 30 of 32 bits at ss, which led to the 0.6 ns hold time now in the pins table. Every figure is on schematics with estimated wire loads, since no block is drawn yet.
+"Full run" is `signoff run signoff/readpath.toml -j 8` of 23:01 UTC on 2026-12-24 on this revision, which ended SIGNOFF OPEN. Every figure is on schematics with estimated wire loads, since no block is drawn yet.
 
-Read energy by supply group, from a scratch copy of the access testbench at tt that fed each group from its own supply (the groups add up to the access figure within 0.1 pJ):
+Read energy by supply group, from a scratch copy of the access testbench at tt that fed each group from its own supply (the groups add up to the 1.69 pJ of the access testbench):
 
 | Group | Energy (pJ) |
 |---|---|
@@ -99,18 +99,18 @@ A, COL, WE and D are latched while CLK is high. They must be valid from 0.4 ns b
 
 ## Testbench CPU time
 
-Time of one run at tt. The first column was measured with the testbench alone on an idle machine, and the second is the wall time of the same run inside the whole `signoff run` of 22:32 UTC on 2026-12-24, with eight runs sharing the eight cores.
+Time of one run at tt. The first column was measured with the testbench alone, and the second is the wall time of the same run inside the full run above, with eight runs sharing the eight cores.
 
-| Testbench | Simulated | Alone (s) | In the full run (s) | Plan's share |
+| Testbench | Simulated | Alone (s) | In the full run (s) | CI budget |
 |---|---|---|---|---|
-| pattern | 533 ns, 64 cycles | 185 | 357 | 4 min a corner |
-| access | 37 ns | 28 | 60 | 1 min a corner |
-| wake | three wakes of about 20 ns | 45 | 35 | 1 min a corner |
-| sleep | operating point and 2 us (ff) | 11 | 9 | 2 min |
-| offset | nine sweep reads and one sequencer search, 420 ns | 104 | 152 to 182 a sample | 2 min a sample |
-| aggressor | seven bisections | 315 | 170 | 5 min |
+| pattern | 533 ns, 64 cycles | 185 | 176 (217 at ss) | 4 min a corner |
+| access | 37 ns | 28 | 31 | 1 min a corner |
+| wake | three wakes of about 20 ns | 45 | 31 | 1 min a corner |
+| sleep | operating point and 2 us (ff) | 11 | 7 | 2 min |
+| offset | nine sweep reads and one sequencer search, 420 ns | 104 | 90 to 112 a sample | 2 min a sample |
+| aggressor | seven bisections | 315 | 141 | 5 min |
 
-The offset testbench is over its share when the cores are shared, by up to 62 s a sample, and the pattern testbench by up to 117 s a corner. The whole `signoff run`, with the planted fault, took 23 minutes on 8 cores, inside the 30 minute aim.
+Every testbench is inside its share. The offset testbench comes closest, and in an earlier full run, with other simulations on the machine, it took up to 182 s a sample. The full run, planted fault included, took 25 minutes on 8 cores, inside the 30 minute aim.
 
 ## Open items
 
