@@ -110,7 +110,7 @@ Time of one run at tt. The first column was measured with the testbench alone, a
 | offset | nine sweep reads and one sequencer search, 420 ns | 104 | 90 to 112 a sample | 2 min a sample |
 | aggressor | seven bisections | 315 | 141 | 5 min |
 
-Every testbench is inside its share. The offset testbench comes closest, and in an earlier full run, with other simulations on the machine, it took up to 182 s a sample. The full run, planted fault included, took 25 minutes on 8 cores, inside the 30 minute aim.
+Every testbench is inside its share. The offset testbench comes closest, and in an earlier full run, with other simulations on the machine, it took up to 182 s a sample. The full run, planted fault included, took 13 minutes on 8 cores, inside the 30 minute aim.
 
 ## Open items
 
