@@ -1,6 +1,6 @@
 # Vilsa read path
 
-BENCHES := pattern access wake sleep offset aggressor
+BENCHES := pattern access wake sleep offset aggressor power_block
 
 .PHONY: all tools rtl decks tt test signoff clean
 
@@ -27,11 +27,14 @@ benches/pattern.sp: benches/pattern.tcl
 	tclsh benches/pattern.tcl > $@
 
 # every bench at the typical corner, nominal devices, with a summary
+# A missed row is only reported here; a bench that gives no figure fails.
 tt: all
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/readpath.toml $$bench --corner tt --samples 0 || exit 1; \
-	done 2>&1 | tee build/tt_summary.txt
+	  signoff sim signoff/readpath.toml $$bench --corner tt --samples 0; \
+	done > build/tt_log.txt 2>&1; \
+	grep -E "^row |^[a-z_]+ tt: " build/tt_log.txt | tee build/tt_summary.txt; \
+	! grep -q "not measured" build/tt_summary.txt
 
 test: all
 	tclsh tests/run.tcl

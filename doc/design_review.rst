@@ -117,9 +117,9 @@ Second review
      - A VDD-powered inverter cannot trip at 90% of VDD, so from a parked VDDP RDY rose at about 68%.
      - blocks wake
      - The detector compares VDDP with 13/14 of VDD and trips at 92.9% to 93.3% over the corners. The wake bench includes a wake from VDDP, bitlines and replica bitline parked at 1.1 V.
-     - power block bench (trip and parked wake), wake bench (row wake_vddp_at_clk)
+     - power block bench (rows detector_trip and detector_parked_wake), wake bench (row wake_vddp_at_clk)
    * - 4
      - RDY followed the replica bitline and fell during every read.
      - breaks a controller that gates CLK with RDY
      - RDY comes from a VDD-powered latch that is set once VDDP is good and RBLOK is high, and is cleared only by PD.
-     - power block bench, wake bench (row rdy_held)
+     - power block bench (row power_rdy_held), wake bench (row rdy_held)

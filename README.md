@@ -65,7 +65,7 @@ Read energy by supply group, from a scratch copy of the access testbench at tt t
 
 `signoff` is a tool the project needs (it must be on the PATH). Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run every testbench of the read path at the typical corner, with a summary in `build/tt_summary.txt`:
+Run every testbench of the read path at the typical corner, with a summary of the rows in `build/tt_summary.txt` and every figure printed (it fails when a testbench gives no figure):
 
     make tt
 
@@ -109,9 +109,12 @@ Time of one run at tt. The first column was measured with the testbench alone, a
 | sleep | operating point and 2 us (ff) | 11 | 7 | 2 min |
 | offset | nine sweep reads and one sequencer search, 420 ns | 104 | 90 to 112 a sample | 2 min a sample |
 | aggressor | seven bisections | 315 | 141 | 5 min |
+| power_block | power block alone, four transients | 9 | not in that run | |
 
 Every testbench is inside its share. The offset testbench comes closest, and in an earlier full run, with other simulations on the machine, it took up to 182 s a sample. The full run, planted fault included, took 13 minutes on 8 cores, inside the 30 minute aim.
 
 ## Open items
+
+The project also keeps two block testbenches that no row uses: `injector_block` (tap string and injector, settled levels and settling after a kick) and `body_step` (the body-effect prediction that the aggressor testbench also computes). They run by hand with a scratch configuration that lists `tap_string` and `injector`.
 
 `signoff/pending` lists every row that is not met and every part that is not built: the real-number model, the sequencer's own bench and flow, the drawn and extracted core, three of the four planted faults, the crossing runs and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
