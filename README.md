@@ -108,7 +108,7 @@ Time of one run at tt. The first column was measured with the testbench alone, a
 | wake | three wakes of about 20 ns | 45 | 31 | 1 min a corner |
 | sleep | operating point and 2 us (ff) | 11 | 7 | 2 min |
 | offset | nine sweep reads and one sequencer search, 420 ns | 104 | 90 to 112 a sample | 2 min a sample |
-| aggressor | seven bisections | 315 | 141 | 5 min |
+| aggressor | eight bisection transients | 315 | 141 | 5 min |
 | power_block | power block alone, four transients | 9 | not in that run | |
 
 Every testbench is inside its share. The offset testbench comes closest, and in an earlier full run, with other simulations on the machine, it took up to 182 s a sample. The full run, planted fault included, took 13 minutes on 8 cores, inside the 30 minute aim.
