@@ -51,7 +51,7 @@ Vpd pd 0 0
 .ic v(x1.xlc3.q)=0 v(x1.xlc3.qb)={vddc}
 
 .control
-save v(clk) v(q) v(vdd) v(vddc) i(vdd) i(vddc) v(x1.sae) v(x1.bl0) v(x1.blb0) v(x1.xcore.dl) v(x1.xcore.dlb) v(x1.wl63) v(x1.wln63) v(x1.xa7) v(x1.xrt.rbl) v(x1.vddp)
+save v(clk) v(q) v(vdd) v(vddc) i(vdd) i(vddc) v(x1.sae) v(x1.bl0) v(x1.blb0) v(x1.xcore.dl) v(x1.xcore.dlb) v(x1.wl63) v(x1.wln63) v(x1.xa7_0) v(x1.xrt.rbl) v(x1.vddp) v(x1.stop_b) v(x1.xrt.rwlf) v(x1.rstart) v(x1.xcore.xsa.sn) v(x1.xcore.xsa.snb)
 tran 0.02n 37n
 meas tran supply find v(vdd) at=1n
 meas tran q62 find v(q) at=27.8n

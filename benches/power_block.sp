@@ -23,7 +23,7 @@ Cq q 0 10f
 Crdy rdy 0 10f
 Cpdc pdc 0 20f
 
-Xpower pd vdd vddp qp rblok q rdy pdc 0 power
+Xpower pd vdd vddp qp rblok flag_en q rdy pdc 0 power
 
 * Static trip
 * A second copy sees VDDP ramp from 80% to 100% of VDD over 300 ns, so its detector trips
@@ -31,7 +31,7 @@ Xpower pd vdd vddp qp rblok q rdy pdc 0 power
 Vddt vddt 0 {vdd}
 Vpdt pdt 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 Vrampt vddpt 0 pwl(0 {0.8*vdd} 2n {0.8*vdd} 302n {vdd})
-Xtrip pdt vddt vddpt vddpt vddpt qt rdyt pdct 0 power
+Xtrip pdt vddt vddpt vddpt vddpt flag_ent qt rdyt pdct 0 power
 
 .ic v(vddp)={vpark}
 

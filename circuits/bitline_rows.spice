@@ -3,12 +3,13 @@
 
 * Each section lumps rows/4 access devices per bitline into one off device.
 * Drain junctions are shared by two cells, so half a drain a cell.
-* Wire: 1.6 um cell pitch on metal 2 with its neighbours, 0.6 fF and 1.4 ohm a cell.
+* Wire: 2.7 um row pitch on met2 with its neighbours, 1.0 fF and 2.4 ohm a cell
+* (1.6 um of cell and four wordline tracks).
 .param wsec={rows*0.105}
 .param adsec={rows*0.105*0.14}
 .param pdsec={rows*0.25*0.69}
-.param cwsec={rows*0.25*0.6f}
-.param rwsec={rows*0.25*1.4}
+.param cwsec={rows*0.25*1.0f}
+.param rwsec={rows*0.25*2.4}
 
 * section 1, nearest the sense amplifier
 XA1 BLN VSS BG VSS sky130_fd_pr__nfet_01v8 w={wsec} l=0.15 ad={adsec} as={adsec} pd={pdsec} ps={pdsec}

@@ -24,7 +24,7 @@ XC61 blf blbf WL61 VDDC VSS bitcell
 XC62 blf blbf WL62 VDDC VSS bitcell
 XC63 blf blbf WL63 VDDC VSS bitcell
 
-* 16 cells of bitline wire beyond the undrawn rows
-Cwblf blf VSS 9.6f
-Cwblbf blbf VSS 9.6f
+* 16 rows of bitline wire beyond the undrawn rows, 1.0 fF a row
+Cwblf blf VSS 16f
+Cwblbf blbf VSS 16f
 .ends

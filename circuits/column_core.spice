@@ -1,12 +1,12 @@
 * Column core: precharge, 4:1 mux, sense amplifier, tap string and injector
-.subckt column_core BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_B SEL_B3 SEL_B2 SEL_B1 SEL_B0
+.subckt column_core BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_B3 PRE_B2 PRE_B1 PRE_B0 SEL_B3 SEL_B2 SEL_B1 SEL_B0
 + SAE OUT OUTB CODE4 CODE3 CODE2 CODE1 CODE0 INJ_EN ITEST VDDP VSS SUBA SUBB VSUB
 
 * precharge
-XP0 BL0 BLB0 PRE_B VDDP precharge
-XP1 BL1 BLB1 PRE_B VDDP precharge
-XP2 BL2 BLB2 PRE_B VDDP precharge
-XP3 BL3 BLB3 PRE_B VDDP precharge
+XP0 BL0 BLB0 PRE_B0 VDDP precharge
+XP1 BL1 BLB1 PRE_B1 VDDP precharge
+XP2 BL2 BLB2 PRE_B2 VDDP precharge
+XP3 BL3 BLB3 PRE_B3 VDDP precharge
 
 * column mux
 XM0 BL0 BLB0 DL DLB SEL_B0 VDDP column_mux

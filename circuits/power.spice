@@ -1,5 +1,5 @@
 * Periphery power gating and wake detection
-.subckt power PD VDD VDDP QP RBLOK Q RDY PDC VSS
+.subckt power PD VDD VDDP QP RBLOK FLAG_EN Q RDY PDC VSS
 
 * PD buffers
 XIpd PD VSS VSS VDD VDD PD_B sky130_fd_sc_hd__inv_2 $ fans out to seven gates
@@ -110,6 +110,10 @@ XNlat SET_B LAT_B VSS VSS VDD VDD LAT sky130_fd_sc_hd__nand2_1
 XNlatb LAT PD_B VSS VSS VDD VDD LAT_B sky130_fd_sc_hd__nand2_1 $ PD clears the latch
 XAen PD_B LAT_B VSS VSS VDD VDD EN sky130_fd_sc_hd__and2_1
 CwEn EN VSS 5f
+
+* the replica's precharged flag runs on the same enable
+XBflag EN VSS VSS VDD VDD FLAG_EN sky130_fd_sc_hd__buf_1
+CwFlag FLAG_EN VSS 5f
 
 * Isolation
 XNq QP PD_B VSS VSS VDD VDD Q_B sky130_fd_sc_hd__nand2_1 $ PD_B on the bottom device

@@ -1,20 +1,24 @@
-* Access gates of the 31 other cells on a row, four RC sections
+* Rest of one local wordline: the 7 other cells of its column and the full row of wire
 .subckt wordline_rows WLN WLF VSS
 
-* 62 access gates (0.42/0.15), about 15 a section, channel tied low as in a
-* cell whose storage node sits at 0 V, which is the larger gate load.
-* Wire: 10 um of metal with a poly strap a section, 40 ohm and 2 fF.
-XG1 VSS WLN VSS VSS sky130_fd_pr__nfet_01v8 w=6.51 l=0.15 ad=0.91 as=0.91 pd=13.6 ps=13.6
-CwN WLN VSS 1f
-Rw1 WLN w1 40
-Cw1 w1 VSS 2f
-XG2 VSS w1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.51 l=0.15 ad=0.91 as=0.91 pd=13.6 ps=13.6
-Rw2 w1 w2 40
-Cw2 w2 VSS 2f
-XG3 VSS w2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.51 l=0.15 ad=0.91 as=0.91 pd=13.6 ps=13.6
-Rw3 w2 w3 40
-Cw3 w3 VSS 2f
-XG4 VSS w3 VSS VSS sky130_fd_pr__nfet_01v8 w=6.51 l=0.15 ad=0.91 as=0.91 pd=13.6 ps=13.6
-Rw4 w3 WLF 40
-CwF WLF VSS 1f
+* Cell 2.6 um wide on a 2.7 um row pitch, of which four met1 wordline tracks
+* at 0.14/0.14 um take 1.1 um. A local wordline runs the whole row, 32 cells
+* or 83 um of met1: 74 ohm and about 12.5 fF with both neighbour tracks.
+* It carries one cell in four, the critical one at the far end.
+
+* 14 access gates (0.42/0.15), channels tied low as in a cell storing 0 on
+* that side, which is the larger gate load
+XG1 VSS WLN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.24 pd=3.5 ps=3.5
+CwN WLN VSS 1.5f
+Rw1 WLN w1 18.5
+Cw1 w1 VSS 3.1f
+XG2 VSS w1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.24 pd=3.5 ps=3.5
+Rw2 w1 w2 18.5
+Cw2 w2 VSS 3.1f
+XG3 VSS w2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.24 pd=3.5 ps=3.5
+Rw3 w2 w3 18.5
+Cw3 w3 VSS 3.1f
+XG4 VSS w3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.12 pd=1.8 ps=1.8
+Rw4 w3 WLF 18.5
+CwF WLF VSS 1.6f
 .ends
