@@ -9,7 +9,7 @@ XPWR PD VDD VDDP qp rblok flag_en Q RDY pdc VSS power
 XCTL CLK A5 A4 A3 A2 A1 A0 COL3 COL2 COL1 COL0 WE D TM stop_b
 + xa7_0 xa6_0 xa5_0 xa4_0 xa3_0 xa2_0 xa1_0 xa0_0 xa7_1 xa7_2 xa7_3 xb7 xb6
 + pre_b3 pre_b2 pre_b1 pre_b0 rpre_b rstart sel_b3 sel_b2 sel_b1 sel_b0
-+ write3 write2 write1 write0 dw inj_en VDDP VSS control
++ write3 write2 write1 write0 dw read inj_en VDDP VSS control
 
 * local wordlines of column 0, rows 48 to 63, critical cell at the far end of each
 XWD48 xa0_0 xb6 wln48 pdc VDDP VSS wordline_driver
@@ -73,6 +73,6 @@ XCORE bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b3 pre_b2 pre_b1 pre_b0 sel_b3 sel
 + sae out outb CODE4 CODE3 CODE2 CODE1 CODE0 inj_en ITEST VDDP VSS SUBA SUBB VSUB column_core
 
 * timing and output
-XRT rstart rpre_b stop_b sae rblok flag_en VDDP VDDC VSS replica_timer
+XRT rstart rpre_b read stop_b sae rblok flag_en VDDP VDDC VSS replica_timer
 XOL out outb qp VDDP VSS output_latch
 .ends
