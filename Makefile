@@ -20,11 +20,14 @@ tools:
 
 include mk/rtl.mk
 
-# generated pattern deck
-decks: benches/pattern.sp
+# generated netlists
+decks: benches/pattern.sp circuits/control.spice
 
 benches/pattern.sp: benches/pattern.tcl
 	tclsh benches/pattern.tcl > $@
+
+circuits/control.spice: circuits/control.tcl
+	tclsh circuits/control.tcl > $@
 
 # every bench at the typical corner, nominal devices, with a summary
 # A missed row is only reported here; a bench that gives no figure fails.
@@ -35,6 +38,11 @@ tt: all
 	done > build/tt_log.txt 2>&1; \
 	grep -E "^row |^[a-z_]+ tt: " build/tt_log.txt | tee build/tt_summary.txt; \
 	! grep -q "not measured" build/tt_summary.txt
+
+# read energy of the access testbench by supply group, table in build/energy/groups.txt
+.PHONY: energy
+energy: tools
+	tclsh benches/energy_groups.tcl
 
 test: all
 	tclsh tests/run.tcl

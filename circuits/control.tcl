@@ -20,7 +20,7 @@ proc rowload {tag net n pw nw} {
 # timed line XA = not (wlenb or decb)
 proc timed_line {name wlenb decb} {
     set lines {}
-    lappend lines [mos X${name}P1 p ${name}m $decb VDDP 1.0]
+    lappend lines [mos X${name}P1 p ${name}m $decb VDDP 2.0]
     lappend lines [mos X${name}P2 p $name $wlenb ${name}m 1.0]
     lappend lines [mos X${name}N1 n $name $wlenb VSS 0.84]
     lappend lines [mos X${name}N2 n $name $decb VSS 0.42]
@@ -81,19 +81,20 @@ XG3 SEL_B3 TM VSS VSS VDDP VDDP colen3 sky130_fd_sc_hd__nor2_1
 * inputs of its eight timed lines and 20 um of wire (about 24 fF), and its
 * STOP_B pull-up is the stop path, so it gets the width.}
 for {set c 0} {$c < 4} {incr c} {
-    puts [mos XC${c}P1 p wlenb$c STOP_B VDDP 1.5]
+    puts [mos XC${c}P1 p wlenb$c STOP_B VDDP 1.2]
     puts [mos XC${c}P2 p wlenb$c CLK VDDP 1.0]
     puts [mos XC${c}P3 p wlenb$c colen$c VDDP 0.42]
     puts [mos XC${c}N1 n wlenb$c CLK wlenm$c 1.5]
     puts [mos XC${c}N2 n wlenm$c colen$c wlenn$c 1.5]
-    puts [mos XC${c}N3 n wlenn$c STOP_B VSS 1.0]
+    puts [mos XC${c}N3 n wlenn$c STOP_B VSS 0.84]
     puts "CwWLEN$c wlenb$c VSS 4f"
 }
 
 puts {
 * timed lines, XA[k,c] = not (wlenb[c] or decb[k])
 * Each carries eight row-driver inputs (about 20 fF) and 40 um of wire (6 fF).
-* The wlenb input stays at 1.84 um, because eight of them hang on each copy.}
+* The wlenb input stays at 1.84 um, because eight of them hang on each copy.
+* The decb PMOS is wide instead, since decb toggles only when the row changes.}
 for {set c 0} {$c < 4} {incr c} {
     for {set k 0} {$k < 8} {incr k} {
         puts [timed_line [line_name $k $c] wlenb$c decb$k]
@@ -121,15 +122,15 @@ XY7 a5_held a4_held a3_held VSS VSS VDDP VDDP XB7 sky130_fd_sc_hd__and3_4
 * A scaled copy of one column's timed path, with STOP_B and the enable held
 * on, so that the stop cannot end it and the replica also runs in test mode,
 * where SAE must fire on every strobe. The copy's first stage drives its
-* own timed-line gate and wire with half the width, and RSTART itself
-* carries one timed line's load.}
-puts [mos XRCP p rwlenb CLK VDDP 0.84]
-puts [mos XRCN1 n rwlenb CLK rwlenm 0.84]
-puts [mos XRCN2 n rwlenm VDDP rwlenn 0.84]
-puts [mos XRCN3 n rwlenn VDDP VSS 0.84]
-puts "CwRWLEN rwlenb VSS 5f"
+* own timed-line gate with a quarter of the width, and RSTART carries about
+* 18 fF, the load of one timed line less its wire.}
+puts [mos XRCP p rwlenb CLK VDDP 0.64]
+puts [mos XRCN1 n rwlenb CLK rwlenm 1.0]
+puts [mos XRCN2 n rwlenm VDDP rwlenn 1.0]
+puts [mos XRCN3 n rwlenn VDDP VSS 1.0]
+puts "CwRWLEN rwlenb VSS 2f"
 puts [timed_line RSTART rwlenb VSS]
-puts [rowload RS RSTART 7 0.84 0.64]
+puts [rowload RS RSTART 5 0.84 0.64]
 puts "CwRST RSTART VSS 3f"
 
 puts {

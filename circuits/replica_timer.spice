@@ -8,9 +8,9 @@
 * lead lets it fire at about 150 mV of bitline split.
 XPA rn RSTART VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
 XPB rn lb VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22
-XNA rn RSTART rs VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.17 as=0.09 pd=1.82 ps=0.91
+XNA rn RSTART rs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.11 as=0.06 pd=1.38 ps=0.69
 XNB rs lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.09 as=0.17 pd=0.91 ps=1.82
-XPW rwl rn VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22
+XPW rwl rn VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
 XNW rwl rn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22
 
 * replica wordline load, a quarter of a local wordline (about 7 fF with the cells)
@@ -19,16 +19,21 @@ XGL VSS rwlf VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.24 pd=3.
 Cwrwl rwlf VSS 3f
 
 * replica cells
-* k = 2 read stacks on a replica bitline of 12 rows fall about 11 times as fast
-* as a bitline. The short line keeps the replica's switched charge small.
+* One read stack on a replica bitline of 8 rows falls about 6 times as fast
+* as a bitline. The short line keeps the replica's switched charge small, and
+* the slow fall lets the latch stop it near the trip. A second stack with an
+* open bitline keeps the replica wordline's load.
+* The pull-downs sit on lb, at VDDP like a cell's stored 1 until the latch
+* sets, so the replica bitline stops one gate after the trip instead of
+* running to 0 V while the replica wordline falls.
 XR1A rbl rwlf r1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
-XR1D r1 VDDC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XR2A rbl rwlf r2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
-XR2D r2 VDDC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XR1D r1 lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XR2A rbl2 rwlf r2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
+XR2D r2 lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 
-* replica bitline, 12 rows of wire and 10 idle cells storing 1
-XRL rbl VSS VDDC VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=0.59 as=0.59 pd=7.0 ps=7.0
-Cwrbl rbl VSS 12f
+* replica bitline, 8 rows of wire and 6 idle cells storing 1
+XRL rbl VSS VDDC VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=4.2 ps=4.2
+Cwrbl rbl VSS 8f
 
 * replica precharge
 XPR rbl RPRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
@@ -45,7 +50,7 @@ XD1S d1n lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.2
 * Set by the trip and held through SAE, cleared while RSTART is low, so it
 * cannot release while the timed lines are still enabled at the fall of CLK.
 XLN1 lb RSTART lm VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.41 as=0.2 pd=3.54 ps=1.77
-XLN2 lm d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2 as=0.41 pd=1.77 ps=3.54
+XLN2 lm d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 pd=1.27 ps=2.54
 XLN3 lm SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
 XLP1 lb RSTART VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22
 XLP2 lp d1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.06 pd=1.38 ps=0.69
@@ -58,7 +63,7 @@ XLP3 lb SAE lp VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.11 pd=0.6
 * (about 24 fF).
 XSN1 STOP_B RSTART sm1 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.27 pd=4.54 ps=2.27
 XSN2 sm1 READ sm2 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.27 as=0.27 pd=2.27 ps=2.27
-XSN3 sm2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.27 as=0.54 pd=2.27 ps=4.54
+XSN3 sm2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2 as=0.41 pd=1.77 ps=3.54
 XSN4 sm2 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
 XSP1 STOP_B RSTART VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22
 XSP2 STOP_B READ VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22

@@ -11,9 +11,9 @@ XNA nb XA ns VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.17 as=0.09 pd=1.82 p
 XNB ns XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.09 as=0.17 pd=0.91 ps=1.82
 
 * final inverter
-* Local wordline about 27 fF (16 access gates and 83 um of met1). 1.5 um raises
-* it in about 0.1 ns at tt, and the 1 um pull-down ends it in about 60 ps.
-XPW WL nb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.41 as=0.41 pd=3.54 ps=3.54
+* Local wordline about 27 fF (16 access gates and 83 um of met1). 1.2 um raises
+* it in about 0.12 ns at tt, and the 1 um pull-down ends it in about 60 ps.
+XPW WL nb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.32 as=0.32 pd=2.94 ps=2.94
 XNW WL nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * clamp, held on from VDD while VDDP collapses
