@@ -20,6 +20,13 @@ X1 vdd vddc 0 0 suba subb clk low low low low low low low low low high low low l
 Vbg bg 0 0
 Vbgb bgb 0 {vddc}
 
+* Q load, 20 um of wire and a flip-flop input
+* The flip-flop has its own source at the VDD level, so its internal current
+* stays out of the read path's figures.
+CwQ q 0 3f
+Xflop low q 0 0 vflop vflop q_flop sky130_fd_sc_hd__dfxtp_1
+Vflop vflop 0 {vdd}
+
 * Substrate networks
 * Both networks hang on one aggressor input. The control block closes the links
 * of the network under test (0.01 ohm) and leaves the others at 1e12 ohm.

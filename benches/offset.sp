@@ -36,6 +36,13 @@ X1 vdd vddc 0 0 0 0 clk low low low low low low low low low high low low tm
 Vbg bg 0 0
 Vbgb bgb 0 {vddc}
 
+* Q load, 20 um of wire and a flip-flop input
+* The flip-flop has its own source at the VDD level, so its internal current
+* stays out of the read path's figures.
+CwQ q 0 3f
+Xflop low q 0 0 vflop vflop q_flop sky130_fd_sc_hd__dfxtp_1
+Vflop vflop 0 {vdd}
+
 * Bisection state
 * Cstate holds the differential in volts. After each read, Bupdate moves it by
 * the window's step (64 mV/2^k) down if Q = 1 and up if Q = 0. Each window opens

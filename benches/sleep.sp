@@ -22,6 +22,13 @@ Vbgb bgb 0 0
 X1 vdd vddc 0 0 0 0 low low low low low low low low low low low low low low
 + low low low low low pd itest q rdy bg bgb readpath
 
+* Q load, 20 um of wire and a flip-flop input
+* The flip-flop has its own source at the VDD level, so its internal current
+* stays out of the read path's figures.
+CwQ q 0 3f
+Xflop low q 0 0 vflop vflop q_flop sky130_fd_sc_hd__dfxtp_1
+Vflop vflop 0 {vdd}
+
 * stored data, all rows 1
 .ic v(x1.xcol.xc48.q)={vddc} v(x1.xcol.xc48.qb)=0
 .ic v(x1.xcol.xc49.q)={vddc} v(x1.xcol.xc49.qb)=0

@@ -43,6 +43,13 @@ Vbgb bgb 0 {vddc*d63}
 X1 vdd vddc 0 0 0 0 clk high high high high high a0 low low low high low low low
 + low low low low low pd itest q rdy bg bgb readpath
 
+* Q load, 20 um of wire and a flip-flop input
+* The flip-flop has its own source at the VDD level, so its internal current
+* stays out of the read path's figures.
+CwQ q 0 3f
+Xflop low q 0 0 vflop vflop q_flop sky130_fd_sc_hd__dfxtp_1
+Vflop vflop 0 {vdd}
+
 * stored data, d63 in row 63 and the load columns and the opposite in rows 48 to 62
 .ic v(x1.xcol.xc48.q)={vddc*(1-d63)} v(x1.xcol.xc48.qb)={vddc*d63}
 .ic v(x1.xcol.xc49.q)={vddc*(1-d63)} v(x1.xcol.xc49.qb)={vddc*d63}

@@ -58,13 +58,14 @@ XLC0 COL0 CLK col0_held col0n VDDP VSS input_latch
 XLWE WE CLK we_held READ VDDP VSS input_latch
 XLD D CLK DW dn VDDP VSS input_latch
 
-* row decode, active low, settled during the low phase}
+* row decode, active low, settled within the setup time
+* Each line drives four timed-line gates (about 16 fF).}
 for {set k 0} {$k < 8} {incr k} {
     set inputs {}
     foreach bit {2 1 0} {
         lappend inputs [expr {($k >> $bit) & 1 ? "a${bit}_held" : "a${bit}n"}]
     }
-    puts "XD$k [join $inputs] VSS VSS VDDP VDDP decb$k sky130_fd_sc_hd__nand3_1"
+    puts "XD$k [join $inputs] VSS VSS VDDP VDDP decb$k sky130_fd_sc_hd__nand3_2"
 }
 
 puts {

@@ -116,8 +116,8 @@ XBflag EN VSS VSS VDD VDD FLAG_EN sky130_fd_sc_hd__buf_1
 CwFlag FLAG_EN VSS 5f
 
 * Isolation
-XNq QP PD_B VSS VSS VDD VDD Q_B sky130_fd_sc_hd__nand2_1 $ PD_B on the bottom device
-XIq Q_B VSS VSS VDD VDD Q sky130_fd_sc_hd__inv_2
+XNq QP PD_B VSS VSS VDD VDD Q_B sky130_fd_sc_hd__nand2_2 $ PD_B on the bottom device, twice nand2_1 for the rise of Q
+XIq Q_B VSS VSS VDD VDD Q sky130_fd_sc_hd__inv_2 $ Q into its wire and a flip-flop input, about 5 fF
 XNrdy LAT PD_B VSS VSS VDD VDD RDY_B sky130_fd_sc_hd__nand2_1
 XIrdy RDY_B VSS VSS VDD VDD RDY sky130_fd_sc_hd__inv_2
 CwQp QP VSS 5f

@@ -123,3 +123,114 @@ Second review
      - breaks a controller that gates CLK with RDY
      - RDY comes from a VDD-powered latch that is set once VDDP is good and RBLOK is high, and is cleared only by PD.
      - power block bench (row power_rdy_held), wake bench (row rdy_held)
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read as a design review (netlists, benches, and waveforms of the access bench at tt, ss, sf and fs), with the read energy split by giving each group of blocks its own supply in a copy of the access bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - Access was timed on the falling Q only. The SR latch started at 1, so the row-62 read never moved Q, and started at 0 a rising Q took 2.40 ns at ss against the printed 2.12 ns. Q had no load.
+     - false access figure
+     - The access bench starts the latch opposite to the first read, times both Q edges and reports the slower, and gives no figure for a wrong read. Q drives 20 um of wire and a dfxtp_1 D input in every bench. The SR latch's set and reset paths are balanced.
+     - access bench (access_rise_ns, access_fall_ns), own row read_ok
+   * - 17
+     - Read energy was 1.69 pJ. All four columns of the row were opened, the wordline fell 0.48 ns after SAE, and the clocked overhead of control and the replica was about 1.1 pJ.
+     - blocks energy
+     - Local wordlines a column, so a read opens 8 cells of one column. The stop leaves the replica timer one gate after the trip and passes one gate in control. Single-phase input latches, precharge released only in the selected column, replica bitline stopped by its latch, precharged flag enabled only until RDY is latched.
+     - access bench (energy_pj, energy_change_pj, energy_write_pj), ``make energy`` and the energy design note
+   * - 18
+     - The aggressor bench could not show anything. The lateral resistances to the two finger groups differed by under 1%, the halves were tied by 272 ohm, and the printed 0 and 0.25 mV were one bisection step.
+     - false pass of aggressor_shift
+     - Not built yet. The network is to be typed out from the drawn core as a mesh with a gradient, with the logic block and its ground bounce as the aggressor, and a bisection that ends below 0.05 mV.
+     - pending rows core_layout and aggressor_network
+   * - 19
+     - A write to row 63 of column 1 overwrote row 63 of column 0, because WRITE had no column term and the only write driver sat on column 0.
+     - blocks function (data loss)
+     - A write driver a column, each enabled by WRITE and its latched COL bit, and a write opens only the written column's local wordline.
+     - pattern bench (writes with COL1 selected between each write pass and read pass, own row column_writes)
+
+Review of the plan's revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - A replica bitline falling at about 14 V/ns overshoots its trip by about 1 V, and one parked near the trip leaves the detector's first stage half on for the rest of the high phase.
+     - risks energy
+     - The detector is latched and cleared by RSTART low. One read stack on a short replica bitline falls at about 6 V/ns, the latch turns the replica cells' pull-downs off one gate after the trip, and the detector's pull-down is cut once the latch has set.
+     - access bench energy, ``make energy``
+   * - 24
+     - A stop line a row group with all four columns open put the read at 1.1 to 1.2 pJ.
+     - blocks energy
+     - Local wordlines a column, and the stop enters through the column's wordline-enable gate.
+     - access bench energy
+   * - 25
+     - The split was to be measured on the data lines, while the latch decides on its inner nodes behind the isolation PMOS.
+     - risks function at ss
+     - The access bench prints the split on the inner nodes when the isolation turns off, and reads against an applied six-sigma offset through SUBA and SUBB, sized from the body-effect prediction in the same bench.
+     - access bench (split_inner_mv), own row offset_read
+   * - 26
+     - The aggressor bench's CI set came to about 13.5 CPU minutes before the mesh.
+     - risks CI time
+     - Not built yet. The unguarded network runs at one edge position in CI and the first mesh deck is to be timed first.
+     - pending row aggressor_network
+   * - 27
+     - STOP released one gate after CLK fell, while the timed lines fell two and three gates later, so XA and the replica could reopen for a moment.
+     - minor
+     - The trip latch and the stop gate are cleared by RSTART low, a copy of the timed path, and the column gate takes CLK directly, so wlenb is high before STOP_B can rise.
+     - access bench waveforms (scratch copy at tt)
+
+Review of the local wordlines
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - Without the SAE buffer the stop path still runs through the XA driver and the row driver, 0.45 to 0.55 ns from the trip to the far end of the wordline.
+     - risks energy
+     - Measured, not closed. Widening the stop path costs more in its own switched charge than it saves in bitline restore, so the far wordline falls about 0.43 ns after STOP_B at tt (see the wordline stop design note).
+     - access bench (trip_to_wl_fall_ns)
+   * - 29
+     - A column in a static line hangs 32 NAND inputs on every XA line, and the replica start would have to copy that load.
+     - risks energy and tracking
+     - The column enters through a column-gated copy of the wordline enable, so a timed line carries 8 row-driver inputs, and RSTART carries about 18 fF.
+     - access bench energy and split at SAE at every corner
+   * - 30
+     - A replica budget of 0.15 pJ does not close.
+     - risks energy
+     - The flag's gate is taken off the replica bitline while disabled. The replica costs more than its 0.20 pJ budget, and the read is met with the other groups below theirs (energy design note).
+     - ``make energy``
+   * - 31
+     - The access bench's read is the cheapest there is. A read that changes row group and column toggles XB, SEL_B and more latches.
+     - risks energy, figure read low
+     - The access bench also prints the energy of a read that changes group and column.
+     - access bench (energy_change_pj)
+   * - 32
+     - A driver and a wordline_rows a row and column adds about 528 MOS to every deck.
+     - risks CI time
+     - Drivers are built for WL[48..63,0] and WL[63,1..3] only, and the others are gate loads on the predecode lines in control.
+     - README bench times

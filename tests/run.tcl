@@ -58,35 +58,120 @@ check "pattern deck matches its generator" {
 # address valid exactly inside the setup and hold window of each edge
 check "row 48 at the first edge, another drawn row outside its window" {
     expect "address at 20.0 ns" [address_at $generated 20.0e-9] 48
-    expect "address at 19.5 ns" [address_at $generated 19.5e-9] [expr {48 ^ 15}]
+    expect "address at 19.3 ns" [address_at $generated 19.3e-9] [expr {48 ^ 15}]
     expect "address at 20.7 ns" [address_at $generated 20.7e-9] [expr {48 ^ 15}]
 }
 check "row 53 in the sixth cycle, both orders of the window edges" {
     expect "address at 60.0 ns" [address_at $generated 60.0e-9] 53
-    expect "address at 59.65 ns" [address_at $generated 59.65e-9] 53
+    expect "address at 59.45 ns" [address_at $generated 59.45e-9] 53
     expect "address at 60.55 ns" [address_at $generated 60.55e-9] 53
     # before the window the pins still carry the last cycle's opposite row
-    expect "address at 59.5 ns" [address_at $generated 59.5e-9] [expr {52 ^ 15}]
+    expect "address at 59.3 ns" [address_at $generated 59.3e-9] [expr {52 ^ 15}]
 }
 
-# write enable and data: writes in cycles 0 to 15 and 32 to 47, inverse pass after
+# write enable and data: writes in cycles 0 to 15, reads from cycle 20, inverse
+# writes from cycle 37 and inverse reads from cycle 57
 check "write enable and data at the edges" {
     expect "WE in cycle 0" [pwl_at $generated we 20.0e-9 1.8] 1.8
-    expect "WE in cycle 16" [pwl_at $generated we 148.0e-9 1.8] 0
+    expect "WE in cycle 20" [pwl_at $generated we 180.0e-9 1.8] 0
     expect "D for row 49, first pass" [pwl_at $generated d 28.0e-9 1.8] 1.8
-    expect "D for row 49, inverse pass" [pwl_at $generated d 284.0e-9 1.8] 0
+    expect "D for row 49, inverse pass" [pwl_at $generated d 324.0e-9 1.8] 0
     expect "WE just after hold, cycle 0" [pwl_at $generated we 20.7e-9 1.8] 0
-    expect "D in the read of row 48, which holds 0" [pwl_at $generated d 148.0e-9 1.8] 1.8
-    expect "D in the inverse read of row 48, which holds 1" [pwl_at $generated d 404.0e-9 1.8] 0
+    expect "D in the read of row 48, which holds 0" [pwl_at $generated d 180.0e-9 1.8] 1.8
+    expect "D in the inverse read of row 48, which holds 1" [pwl_at $generated d 476.0e-9 1.8] 0
+}
+
+# column 1 writes in cycles 16 to 19 (rows 63, 62, 55, 48) and 53 to 56
+check "column 1 writes carry the opposite of column 0" {
+    foreach {time row data} {148.0 63 0 156.0 62 1.8 164.0 55 0 172.0 48 1.8 444.0 63 1.8 468.0 48 0} {
+        set t [expr {$time * 1e-9}]
+        expect "address at $time ns" [address_at $generated $t] $row
+        expect "COL1 at $time ns" [pwl_at $generated col1 $t 1.8] 1.8
+        expect "COL0 at $time ns" [pwl_at $generated col0 $t 1.8] 0
+        expect "WE at $time ns" [pwl_at $generated we $t 1.8] 1.8
+        expect "D at $time ns" [pwl_at $generated d $t 1.8] $data
+    }
+}
+check "column 0, a read and another row outside a column 1 write's window" {
+    expect "COL0 at 148.7 ns" [pwl_at $generated col0 148.7e-9 1.8] 1.8
+    expect "COL1 at 148.7 ns" [pwl_at $generated col1 148.7e-9 1.8] 0
+    expect "WE at 148.7 ns" [pwl_at $generated we 148.7e-9 1.8] 0
+    expect "address at 148.7 ns" [address_at $generated 148.7e-9] [expr {63 ^ 15}]
+    expect "COL0 at 155.3 ns" [pwl_at $generated col0 155.3e-9 1.8] 1.8
+    expect "COL0 at 155.65 ns" [pwl_at $generated col0 155.65e-9 1.8] 0
+}
+check "column 1 read-backs of row 63 in cycles 36 and 73" {
+    foreach {time data} {308.0 1.8 604.0 0} {
+        set t [expr {$time * 1e-9}]
+        expect "address at $time ns" [address_at $generated $t] 63
+        expect "COL1 at $time ns" [pwl_at $generated col1 $t 1.8] 1.8
+        expect "COL0 at $time ns" [pwl_at $generated col0 $t 1.8] 0
+        expect "WE at $time ns" [pwl_at $generated we $t 1.8] 0
+        expect "D at $time ns" [pwl_at $generated d $t 1.8] $data
+    }
+    set unused [regexp -all -inline -line {^Vcol[23] .*} $generated]
+    expect "COL2 and COL3 sources" [llength $unused] 2
+    foreach line $unused {
+        if {[string match *vdd* $line]} {error "unused column driven high: $line"}
+    }
 }
 
 # read checks: 32 reads, expected values alternate over the rows
 check "32 reads with the checkerboard expectations" {
-    set reads [regexp -all -line {^meas tran q\d+ find v\(q\)} $generated]
-    expect "reads" $reads 32
-    expect "first read (row 48, 0)" [regexp -line {^let ok = ok \+ \(q16 lt supply / 2\)$} $generated] 1
-    expect "second read (row 49, 1)" [regexp -line {^let ok = ok \+ \(q17 gt supply / 2\)$} $generated] 1
-    expect "inverse pass, row 48" [regexp -line {^let ok = ok \+ \(q48 gt supply / 2\)$} $generated] 1
+    set reads [regexp -all -line {^let ok = ok \+ \(q\d+ [gl]t supply / 2\)$} $generated]
+    expect "reads counted in bits_ok" $reads 32
+    expect "first read (row 48, 0)" [regexp -line {^let ok = ok \+ \(q20 lt supply / 2\)$} $generated] 1
+    expect "second read (row 49, 1)" [regexp -line {^let ok = ok \+ \(q21 gt supply / 2\)$} $generated] 1
+    expect "inverse pass, row 48" [regexp -line {^let ok = ok \+ \(q57 gt supply / 2\)$} $generated] 1
+    expect "column 1 read-backs in bits_ok" [regexp -line {^let ok = ok \+ \(q(36|73) } $generated] 0
+}
+
+# column_writes_ok: both read-backs and the column 0 reads of rows 48, 55, 62, 63
+check "10 reads counted in column_writes_ok" {
+    set counted [list]
+    foreach {line index test} [regexp -all -inline -line {^let column_ok = column_ok \+ \(q(\d+) ([gl]t) supply / 2\)$} $generated] {
+        lappend counted $index$test
+    }
+    expect "reads" $counted {20lt 27gt 34lt 35gt 36lt 57gt 64lt 71gt 72lt 73gt}
+}
+check "every read expects the opposite of the read before it" {
+    set previous ""
+    foreach {line index test} [regexp -all -inline -line {^let \w+ = \w+ \+ \(q(\d+) ([gl]t) supply / 2\)$} $generated] {
+        if {$index eq [lindex $previous 0]} {
+            expect "second test of q$index" $test [lindex $previous 1]
+            continue
+        }
+        if {$previous ne "" && $test eq [lindex $previous 1]} {
+            error "q$index expects $test like q[lindex $previous 0]"
+        }
+        set previous [list $index $test]
+    }
+    expect "reads" [regexp -all -line {^meas tran q\d+ find v\(q\)} $generated] 34
+}
+check "every read is measured before the transient ends" {
+    regexp -line {^tran \S+ ([\d.]+)n$} $generated -> stop
+    foreach {line at} [regexp -all -inline -line {^meas tran q\d+ find v\(q\) at=([\d.]+)n$} $generated] {
+        if {$at >= $stop} {error "read at $at ns after the stop at $stop ns"}
+    }
+    expect "stop" $stop 613.0
+}
+check "both figures printed" {
+    expect "bits_ok" [regexp -line {^echo "bits_ok = \$&ok"$} $generated] 1
+    expect "column_writes_ok" [regexp -line {^echo "column_writes_ok = \$&column_ok"$} $generated] 1
+}
+check "column_writes row asks for every counted read" {
+    set config [read [set f [open signoff/readpath.toml]]][close $f]
+    if {![regexp {name = "column_writes"\nfigure = "pattern.column_writes_ok"\nmin = (\d+)\n} $config -> min]} {
+        error "no column_writes row with a min"
+    }
+    expect "min" $min [regexp -all -line {^let column_ok = column_ok \+} $generated]
+}
+
+# output load on Q
+check "Q drives 20 um of wire and a flop's D input" {
+    expect "wire" [regexp -line {^CwQ q 0 3f$} $generated] 1
+    expect "flop" [regexp -line {^X\w+ 0 q 0 0 vdd vdd (\w+) sky130_fd_sc_hd__dfxtp_1$} $generated -> output] 1
+    if {[string tolower $output] eq "q"} {error "flop output shorted to q"}
 }
 
 # a garbled row count must fail
@@ -103,6 +188,7 @@ check "row count beyond the drawn rows is refused" {
 
 # sequencer RTL builds and lints clean
 check "sequencer compiles in Icarus" {
+    file mkdir build/rtl
     exec iverilog -g2012 -o build/rtl/test_build.vvp rtl/offset_sequencer.sv
 }
 check "sequencer lints clean in Verilator" {
