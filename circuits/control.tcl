@@ -122,9 +122,9 @@ XY7 a5_held a4_held a3_held VSS VSS VDDP VDDP XB7 sky130_fd_sc_hd__and3_4
 * replica start
 * A scaled copy of one column's timed path, with STOP_B and the enable held
 * on, so that the stop cannot end it and the replica also runs in test mode,
-* where SAE must fire on every strobe. The copy's first stage drives its
-* own timed-line gate with a quarter of the width, and RSTART carries about
-* 18 fF, the load of one timed line less its wire.}
+* where SAE must fire on every strobe. The copy's first stage drives only
+* its own timed-line gate, with two thirds of a column gate's width, and
+* RSTART carries about 18 fF, the load of one timed line less its wire.}
 puts [mos XRCP p rwlenb CLK VDDP 0.64]
 puts [mos XRCN1 n rwlenb CLK rwlenm 1.0]
 puts [mos XRCN2 n rwlenm VDDP rwlenn 1.0]

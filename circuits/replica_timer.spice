@@ -5,7 +5,7 @@
 * The row driver's NAND into a half-size inverter and a quarter of a local
 * wordline's load, so the replica wordline leads the selected one slightly.
 * The replica path has three more gates to SAE than the bitline has, and this
-* lead lets it fire at about 150 mV of bitline split.
+* lead lets it fire at about 100 mV of data-line split at tt.
 XPA rn RSTART VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
 XPB rn lb VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22
 XNA rn RSTART rs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.11 as=0.06 pd=1.38 ps=0.69
@@ -21,15 +21,13 @@ Cwrwl rwlf VSS 3f
 * replica cells
 * One read stack on a replica bitline of 8 rows falls about 6 times as fast
 * as a bitline. The short line keeps the replica's switched charge small, and
-* the slow fall lets the latch stop it near the trip. A second stack with an
-* open bitline keeps the replica wordline's load.
-* The pull-downs sit on lb, at VDDP like a cell's stored 1 until the latch
-* sets, so the replica bitline stops one gate after the trip instead of
-* running to 0 V while the replica wordline falls.
+* the slow fall lets the latch stop it near the trip. The pull-down sits on
+* lb, at VDDP like a cell's stored 1 until the latch sets, so the replica
+* bitline stops one gate after the trip instead of running to 0 V while the
+* replica wordline falls. A second access gate keeps the wordline's load.
 XR1A rbl rwlf r1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
 XR1D r1 lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-XR2A rbl2 rwlf r2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
-XR2D r2 lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+XR2A VSS rwlf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
 
 * replica bitline, 8 rows of wire and 6 idle cells storing 1
 XRL rbl VSS VDDC VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=4.2 ps=4.2
@@ -89,8 +87,8 @@ XK1N rbln fin VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.11 as=0.11 pd=1.
 XK2P RBLOK rbln VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22
 XK2N RBLOK rbln VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
 
-* switched per read: RWL 7 fF, rn 2 fF, replica bitline 20 fF over about 0.8 V,
-* d1 3 fF, lb 10 fF, STOP_B 24 fF in control, SAE 10 fF
+* switched per read: RWL 8 fF, rn 3 fF, replica bitline 14 fF over about 1.7 V,
+* d1 9 fF, lb 14 fF, STOP_B 22 fF with control's gates, SAE 15 fF
 Cwsae SAE VSS 3f
 Cwd1 d1 VSS 0.5f
 Cwlb lb VSS 1f

@@ -55,6 +55,13 @@ check "pattern deck matches its generator" {
     expect "committed deck" [string equal [string trimright $committed] [string trimright $generated]] 1
 }
 
+# generated control netlist
+check "control netlist matches its generator" {
+    set committed_control [read [set f [open circuits/control.spice]]][close $f]
+    set generated_control [exec tclsh circuits/control.tcl]
+    expect "committed control netlist" [string equal [string trimright $committed_control] [string trimright $generated_control]] 1
+}
+
 # address valid exactly inside the setup and hold window of each edge
 check "row 48 at the first edge, another drawn row outside its window" {
     expect "address at 20.0 ns" [address_at $generated 20.0e-9] 48

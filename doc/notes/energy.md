@@ -1,21 +1,38 @@
-# Read energy above 1 pJ
+# Read energy
 
-The access bench reads 1.69 pJ at tt for one whole cycle (VDD and VDDC), against 1.0 pJ. It read 1.59 pJ while the input latches of control had their outputs tied to the pins, because the bench sources then charged those nets. To see where it goes, a scratch copy of the read path fed each group of blocks from its own ideal supply (access bench at tt, same stimulus):
+The access testbench reads 0.925 pJ at tt for one whole read cycle from VDD and VDDC (row 63 after row 62, same group and column), against the specification's 1 pJ. The table below splits that read by supply group. It comes from `make energy` at revision 2df5442 with a clean tree (04:24 UTC on 2026-12-25). The script copies the access testbench and the circuits under `build/energy/`, gives each group of instances its own 0 V source on its rail, and integrates each source over the same 28 to 36 ns window. The groups add up to the testbench's own figure. A net's charge is booked to the group that drives it.
 
-| Supply group | Energy (pJ) |
-|---|---|
-| control (of which the 12 input latches 0.15) | 0.54 |
-| wordline drivers and rows | 0.19 |
-| column core (four bitline pairs, mux, sense amplifier) | 0.65 |
-| replica timer | 0.28 |
-| output latch, write driver, power block | 0.04 |
+| Group | First cut (pJ) | Now (pJ) | Plan budget (pJ) |
+|---|---|---|---|
+| bitline restore (column core precharge, data lines) | 0.60 | 0.178 | 0.12 |
+| wordline drivers and wordline rows | 0.19 | 0.092 | 0.08 |
+| wordline enable, timed lines and their gate loads | 0.17 | 0.158 | 0.15 |
+| input latches | 0.14 | 0.000 | 0.10 |
+| decode, precharge drivers, write and select | 0.09 | 0.046 | 0.07 |
+| replica start (RSTART and its load) | 0.135 | 0.090 | |
+| replica wordline driver | 0.054 | 0.038 | |
+| replica bitline and cells | 0.073 | 0.044 | |
+| detector, trip latch and SAE driver | 0.11 | 0.104 | |
+| wordline stop (STOP_B) | | 0.071 | |
+| replica total, with SAE | 0.37 | 0.347 | 0.25 |
+| precharged flag | 0.039 | 0.000 | 0.01 |
+| mux, sense amplifier, injector | 0.05 | 0.070 | 0.05 |
+| output latch and power block | 0.03 | 0.035 | 0.03 |
+| Total | 1.69 | 0.925 | 0.86 |
 
-The largest term is the bitline swing. A selected cell pulls its bitline down at about 1.8 V/ns at tt, and all four columns of the row are read, while the wordline falls 0.45 ns after SAE, so each bitline swings about 0.8 V.
+The first-cut column is the split from the review of the first cut, with its groups drawn slightly differently. The input latches show no energy here because no input changes in this cycle.
 
-Attempts so far, each measured with the access bench at tt:
+## What took the energy out
 
-1. Faster stop path. SAE now reaches the timed line through an a21oi and a 2-input AND whose decode settles in the low phase (it went through a nand2, an and2 and a 4-input AND). The wordline stop moved from 0.55 ns to 0.45 ns after SAE, but the replica tracking fix made in the same step let SAE fire later with more signal (194 mV), and the cycle stayed at 1.59 pJ (1.69 pJ with the input latches working).
-2. Replica start without the load of a timed line (and2_0, no dummy gates). 1.55 pJ, but the split at SAE fell from 194 mV to 63 mV at tt, which leaves too little for the slow corner and for offset. Not kept.
-3. Stronger timed-line drivers (and2_4 on XA and RSTART). The column core fell by 0.07 pJ and control rose by 0.06 pJ, so no gain. Not kept.
+- Local wordlines. A read opens the eight cells of column 0 only, and the other three columns stay precharged. With the precharge released only in the selected column, PRE_B also toggles one column's gates.
+- Stop from the replica. The replica timer's trip latch sets SAE and, in a read, pulls STOP_B low one gate after the trip. STOP_B closes the column's wordline-enable gate, and the far end of the wordline falls 0.43 ns after STOP_B at tt (see the wordline stop path note). The bitline of column 0 swings about 0.65 V.
+- Single-phase input latches (see the input latch note). They draw from VDDP only when their input changes.
+- A short replica bitline (8 rows) with one read stack, whose pull-down the trip latch turns off, so the replica bitline stops at about 0.1 V instead of running below ground. The precharged flag is enabled only from the release of power-down until RDY is latched.
 
-The row stays open. The next step is to end the wordline at the row driver from the replica detector, before SAE is buffered, and to replace the 12 kit latches by latches that share one clock buffer.
+## Where it still goes
+
+The replica is the largest overrun against the plan. Its start copies one timed line's load, its stop line reaches the four column gates, and the detector, trip latch and SAE driver switch about 30 fF between them. The bitline restore is next, because the stop path still takes about 0.43 ns from the trip to the far end of the wordline. Widening that path costs more in its own switched charge than it saves on the bitline.
+
+## Other cycles
+
+The access testbench prints two more figures beside energy_pj, for the datasheet. A read that changes row group and column (energy_change_pj, measured on the cycle whose low phase carries that change) reads 1.68 pJ at tt. Six input latches switch their outputs and the decoder behind them, and one group line with 32 row-driver inputs (about 60 fF) rises while the other falls. The plan's estimate of about 0.09 pJ for this change was far too low. A write cycle (energy_write_pj) reads 1.11 pJ, because the written column's bitline is pulled to 0 V and restored. These two figures are from the access testbench at tt on revision 2df5442 and gate nothing.
