@@ -44,20 +44,18 @@ puts "+ WRITE3 WRITE2 WRITE1 WRITE0 DW READ INJ_EN VDDP VSS"
 puts {
 * input latches
 * Transparent while CLK is low and closed from the rising edge, so address,
-* column, WE and D may change once the hold time after the edge has passed.
-XLA5 A5 CLK a5_held a5n VDDP VSS input_latch
-XLA4 A4 CLK a4_held a4n VDDP VSS input_latch
-XLA3 A3 CLK a3_held a3n VDDP VSS input_latch
-XLA2 A2 CLK a2_held a2n VDDP VSS input_latch
-XLA1 A1 CLK a1_held a1n VDDP VSS input_latch
-XLA0 A0 CLK a0_held a0n VDDP VSS input_latch
-XLC3 COL3 CLK col3_held SEL_B3 VDDP VSS input_latch
-XLC2 COL2 CLK col2_held SEL_B2 VDDP VSS input_latch
-XLC1 COL1 CLK col1_held SEL_B1 VDDP VSS input_latch
-XLC0 COL0 CLK col0_held col0n VDDP VSS input_latch
-XLWE WE CLK we_held READ VDDP VSS input_latch
-XLD D CLK DW dn VDDP VSS input_latch
+* column, WE and D may change once the hold time after the edge has passed.}
+foreach {name pin held complement} {
+    XLA5 A5 a5_held a5n  XLA4 A4 a4_held a4n  XLA3 A3 a3_held a3n
+    XLA2 A2 a2_held a2n  XLA1 A1 a1_held a1n  XLA0 A0 a0_held a0n
+    XLC3 COL3 col3_held SEL_B3  XLC2 COL2 col2_held SEL_B2
+    XLC1 COL1 col1_held SEL_B1  XLC0 COL0 col0_held col0n
+    XLWE WE we_held READ  XLD D DW dn
+} {
+    puts "$name $pin CLK $held $complement VDDP VSS input_latch"
+}
 
+puts {
 * row decode, active low, settled within the setup time
 * Each line drives four timed-line gates (about 16 fF).}
 for {set k 0} {$k < 8} {incr k} {

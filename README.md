@@ -1,79 +1,104 @@
 # Vilsa read path
 
-Vilsa is the read path of a power-gated SRAM scratchpad bank on SKY130 1.8 V devices, from the wordline driver to the latched data bit. It serves one critical column of 64 rows behind a 4:1 column mux, with 16 drawn 6T cells (rows 48 to 63) at the far end of the bitline and the other rows as junction and wire loads. A replica bitline times sense enable, a PMOS header gates the periphery supply, and a tap-string injector with a successive-approximation sequencer lets a tester measure the sense amplifier's offset.
+Vilsa is the read path of a power-gated SRAM scratchpad bank on SKY130 1.8 V devices, from the wordline driver to the latched data bit. It serves one critical column of 64 rows behind a 4:1 column mux, with 16 drawn 6T cells (rows 48 to 63) at the far end of the bitline and the other rows as junction and wire loads. Each row has one local wordline per column of the mux, so a read opens the eight cells of one column only. A replica bitline fires sense enable and ends the wordline, a PMOS header gates the periphery supply, and a tap-string injector with a successive-approximation sequencer lets a tester measure the sense amplifier's offset.
 
-Everything here is a first cut on schematics at the typical corner. No block is drawn yet.
+Every block is a schematic with estimated wire loads. No block is drawn yet.
 
 ## Block diagram
 
 ```
- CLK A[5:0] COL[3:0] WE D TM CODE[4:0]                   PD
-  |      |      |    |  |  |     |                         |
-  v      v      v    v  v  v     |                         v
- control: input latches, row predecode, column      power (VDD): hvt header,
- select, write and replica start (kit cells)        3.2 pF VDDP decoupling,
-  | XA[7:0] XB[7:6]  PRE_B SEL_B[3:0]               VDDP-good comparator,
-  | WRITE DW RSTART RPRE_B INJ_EN  |                RDY latch, wordline clamp
-  v                                |                drive, AND isolation of Q, RDY
- wordline_driver x16 -> wordline_rows (31 other cells each)
-  | WL48..WL63                     |
-  v                                v
- column: bitcell x16 + bitline_rows (48) + write_driver    three load columns:
-  | BL0 BLB0                                               bitline_rows (63) and
-  v                                                        one bitcell on row 63
- column_core: precharge x4, column_mux x4, sense_amp,
-              tap_string + injector (ITEST, CODE[4:0])
-  ^ SAE                    | OUT OUTB
- replica_timer             v
- (quarter-scale replica   output_latch (SR) -- QP --> power --> Q
-  wordline and bitline)
+ CLK A[5:0] COL[3:0] WE D TM CODE[4:0]                 PD
+  |      |      |    |  |  |     |                       |
+  v      v      v    v  v  v     |                       v
+ control: 12 single-phase input latches, row decode, power (VDD): hvt header,
+ column-gated wordline enable (one a column),        3.2 pF VDDP decoupling,
+ timed lines XA[k,c], group lines XB, column         VDDP-good comparator, RDY
+ precharge and select, per-column write, replica     latch, wordline clamp drive,
+ start (kit cells and own gates)                      AND isolation of Q and RDY
+  | XA[k,0] XA[7,1..3] XB[7:6]   ^ STOP_B             | FLAG_EN
+  v                              |                    v
+ wordline_driver + wordline_rows, one a local      replica_timer: replica
+ wordline, built for WL[48..63,0] and WL[63,1..3]   wordline and bitline, latched
+  |                                                 trip detector, STOP_B in
+  v                                                 reads, SAE, precharged flag
+ column 0: bitcell x16 + bitline_rows (48) + write_driver   |
+ columns 1 to 3: bitline_rows (63), one bitcell on row 63   |  SAE
+ and a write_driver each                                    v
+  |                                                  column_core: precharge x4,
+  +------------------------------------------------> column_mux x4, sense_amp,
+                                                     tap_string + injector
+                                                       | OUT OUTB
+                                                       v
+                                        output_latch -- QP --> power --> Q
 ```
 
-Each block is one hand-written SPICE subcircuit in `circuits/`. The leaf blocks are listed in `signoff/readpath.toml`, and `column`, `column_core` and `readpath` are included by the testbenches.
+A read works like this. The rising edge of CLK releases the precharge of the selected column and drives one timed line XA[k,c] through the column's wordline-enable gate, and a scaled copy of that path raises RSTART for the replica. When the replica bitline has fallen to its trip, the trip latch in `replica_timer` raises SAE and, in a read, pulls STOP_B low, which closes the column's wordline-enable gate and ends the wordline. In a write STOP_B stays high and the wordline stays on for the whole high phase. The falling edge of CLK restores the precharge and clears the latch.
+
+Each block is one SPICE subcircuit in `circuits/`. `control.spice` is typed out by `circuits/control.tcl` (32 timed lines and their gate loads) and is checked against it by `make test`. The other blocks are written by hand. The leaf blocks are listed in `signoff/readpath.toml`, and `column`, `column_core` and `readpath` are included by the testbenches.
 
 ## Results
 
-Values at the typical corner (1.8 V, 27 C) on the schematic with estimated wire loads, from the run named in the last column. The limits are the specification's.
+Figures on the schematic with estimated wire loads, from the full run named below. The limits are the specification's. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.98 V -40 C.
 
-| Figure | Limit | Value at tt | Source | Run |
-|---|---|---|---|---|
-| pattern.bits_ok (function_tt) | at least 32 | 32 (32 at every corner) | schematic | full run |
-| access.access_ns | at most 4.0 ns (stretch 2.5) | 1.30 ns (2.12 at ss) | schematic | full run |
-| access.energy_pj | at most 1.0 pJ | 1.69 pJ, not met | schematic | full run |
-| offset.offset_mv, sigma of 30 samples | at most 10 mV (stretch 6) | 5.94 mV | schematic | full run |
-| offset.seq_error_mv, worst of 30 samples | at most 3 mV | 2.38 mV | schematic | full run |
-| wake.wake_ns | at most 15 ns | 3.43 ns (5.89 at ss) | schematic | full run |
-| sleep.ipd_ua | at most 2 uA at ff | 0.021 uA at ff | schematic | full run |
-| aggressor.shift_guarded_mv | at most 5 mV | 0 mV (bisection step 0.25 mV) | schematic | full run |
-| aggressor.shift_unguarded_mv | printed | 0.25 mV | schematic | full run |
-| model.access_error_pct | at most 10% | not built | | |
-| sequencer and flow rows | | not built | | |
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| pattern.bits_ok (function, function_tt) | at least 32 | 32 | 32 | 32 | 32 | 32 |
+| pattern.column_writes_ok (own row column_writes) | at least 10 | 10 | 10 | 10 | 10 | 10 |
+| access.access_ns, slower Q edge | at most 4.0 ns (stretch 2.5) | 1.142 | 1.752 | 0.881 | 1.373 | 0.928 |
+| access.access_fall_ns | printed | 1.124 | 1.715 | 0.867 | 1.353 | 0.911 |
+| access.read_ok (own row access_reads) | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| access.offset_read_ok, reads against 40 mV (own row offset_read) | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| access.sae_ns | printed | 0.749 | 1.173 | 0.566 | 0.878 | 0.624 |
+| access.split_mv, data lines at SAE | printed | 106 | 113 | 93 | 94 | 114 |
+| access.split_inner_mv, latch nodes at isolation off | printed | 39 | 35 | 40 | 33 | 50 |
+| access.trip_to_wl_fall_ns | printed | 0.432 | 0.647 | 0.338 | 0.515 | 0.357 |
+| access.energy_pj | at most 1.0 pJ at tt | 0.925 | 0.723 | 1.431 | 0.774 | 1.107 |
+| access.energy_change_pj, read that changes group and column | printed | 1.694 | 1.288 | 2.462 | 1.409 | 2.037 |
+| access.energy_write_pj | printed | 1.106 | 0.858 | 1.651 | 0.905 | 1.351 |
+| offset.offset_mv, sigma of 30 samples at tt | at most 10 mV (stretch 6) | 4.77 | | | | |
+| offset.seq_error_mv, worst of 30 samples at tt | at most 3 mV | 1.375 | | | | |
+| wake.wake_ns | at most 15 ns | 3.42 | 5.68 | 3.88 | 4.44 | 2.65 |
+| wake.vddp_at_clk_pct (own row) | at least 90% | 99.2 | 99.0 | 98.8 | 99.5 | 99.2 |
+| sleep.ipd_ua at ff | at most 2 uA | | | 0.0216 | | |
+| aggressor.shift_guarded_mv at tt | at most 5 mV | 15.75, not a measurement (see below) | | | | |
+| model.access_error_pct | at most 10% | not built | | | | |
+| sequencer and flow rows | | not built | | | | |
 
-"Full run" is `signoff run signoff/readpath.toml -j 8` of 23:01 UTC on 2026-12-24 on this revision, which ended SIGNOFF OPEN. Every figure is on schematics with estimated wire loads, since no block is drawn yet.
+"Full run" is `signoff run signoff/readpath.toml -j 8` of 04:24 UTC on 2026-12-25 on revision 2df5442, which ended SIGNOFF FAIL on the aggressor row alone. That row now stands in `signoff/pending`. Every other row of the specification that has a testbench is met at every corner it runs at. After that run the replica's spare read stack became a plain gate load and comments changed; the access testbench at tt and ss on revision c4e9075 gives 1.142 and 1.757 ns and 0.923 pJ at tt.
 
-Read energy by supply group, from a scratch copy of the access testbench at tt that fed each group from its own supply (the groups add up to the 1.69 pJ of the access testbench):
+The aggressor testbench's bisection runs to its -15.875 mV limit in every run on this read path, even with no aggressor edge, so its 15.75 mV is no measurement of the aggressor. The offset testbench sweeps the same column to -0.125 mV at tt. The cause is open, and the bench is to be rebuilt with the substrate network from the drawn core.
+
+The read energy splits by supply group as follows (`make energy` at tt on revision 2df5442, clean tree). The energy design note compares it with the first cut and the plan's budget.
 
 | Group | Energy (pJ) |
 |---|---|
-| control (12 input latches 0.15) | 0.54 |
-| wordline drivers and rows | 0.19 |
-| column core (four bitline pairs, mux, sense amplifier) | 0.65 |
-| replica timer | 0.28 |
-| output latch, write driver, power block | 0.04 |
+| bitline restore of column 0 | 0.178 |
+| wordline enable, timed lines and their gate loads | 0.158 |
+| replica: start, wordline, bitline, detector, SAE and STOP_B | 0.347 |
+| wordline drivers and wordline rows | 0.092 |
+| mux, sense amplifier, injector | 0.070 |
+| decode, precharge drivers, write and select | 0.046 |
+| output latch and power block | 0.035 |
+| input latches (no input changes in this cycle) | 0.000 |
+| Total | 0.925 |
 
 ## Commands
 
 `signoff` is a tool the project needs (it must be on the PATH). Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run every testbench of the read path at the typical corner, with a summary of the rows in `build/tt_summary.txt` and every figure printed (it fails when a testbench gives no figure):
+Run every testbench of the read path at the typical corner, with a summary of the rows in `build/tt_summary.txt` and every figure printed (it fails when a testbench gives no figure), in about 12 minutes:
 
     make tt
 
-Run the project's tests:
+Run the project's tests (generated netlists against their generators, the pattern deck's input windows and checks, the sequencer's build), in about 10 seconds:
 
     make test
 
-Both install any missing Debian package (Tcl, Icarus Verilog, Verilator, Yosys, ngspice) and build the sequencer first. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
+Split the read energy of the access testbench by supply group into `build/energy/groups.txt`, in about 2 minutes:
+
+    make energy
+
+Each installs any missing Debian package (Tcl, Icarus Verilog, Verilator, Yosys, ngspice) and builds the sequencer first. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Pins
 
@@ -84,7 +109,7 @@ Both install any missing Debian package (Tcl, Icarus Verilog, Verilator, Yosys, 
 | VSS | supply | ground |
 | VSUB | supply | guard ring and substrate tap of the core |
 | SUBA, SUBB | supply | substrate taps of the two halves of the latch pair, tied to VSS outside the aggressor testbench |
-| CLK | input | the rising edge starts a cycle, the low phase precharges |
+| CLK | input | the rising edge starts a cycle, the low phase precharges (about 85 fF of gate by a hand count, most of it in the input latches and the column gates) |
 | A[5:0] | input | row address, rows 48 to 63 are drawn |
 | COL[3:0] | input | one-hot column select, COL[0] is the critical column |
 | WE, D | input | write enable and data (D = 1 is read back as Q = 1) |
@@ -95,26 +120,26 @@ Both install any missing Debian package (Tcl, Icarus Verilog, Verilator, Yosys, 
 | Q | output | read data, VDD domain, 0 in power-down |
 | RDY | output | high from the first time VDDP is above 93% of VDD with the replica bitline precharged, until the next power-down |
 
-A, COL, WE and D are latched while CLK is high. They must be valid from 0.4 ns before to 0.6 ns after the rising edge of CLK and may change at any other time. The pattern testbench drives them at exactly these limits.
+A, COL, WE and D are latched while CLK is high. They must be valid from 0.6 ns before to 0.6 ns after the rising edge of CLK and may change at any other time. The pattern testbench drives them at exactly these limits.
 
 ## Testbench CPU time
 
-Time of one run at tt. The first column was measured with the testbench alone, and the second is the wall time of the same run inside the full run above, with eight runs sharing the eight cores.
+Wall time of one run inside the full run above, with eight runs sharing the eight cores.
 
-| Testbench | Simulated | Alone (s) | In the full run (s) | CI budget |
-|---|---|---|---|---|
-| pattern | 533 ns, 64 cycles | 185 | 176 (217 at ss) | 4 min a corner |
-| access | 37 ns | 28 | 31 | 1 min a corner |
-| wake | three wakes of about 20 ns | 45 | 31 | 1 min a corner |
-| sleep | operating point and 2 us (ff) | 11 | 7 | 2 min |
-| offset | nine sweep reads and one sequencer search, 420 ns | 104 | 90 to 112 a sample | 2 min a sample |
-| aggressor | eight bisection transients | 315 | 141 | 5 min |
-| power_block | power block alone, four transients | 9 | not in that run | |
+| Testbench | Simulated | In the full run (s) | CI budget |
+|---|---|---|---|
+| pattern | 613 ns, 74 cycles | 262 to 308 a corner | 4 min a corner |
+| access | 76 ns, 7 cycles and the body-effect servo | 88 to 122 a corner | 1 min a corner |
+| wake | three wakes of about 24 ns | 35 to 40 a corner | 1 min a corner |
+| sleep | operating point and 2 us (ff) | 9 | 2 min |
+| offset | nine sweep reads and one sequencer search, 420 ns | up to 135 a sample | 2 min a sample |
+| aggressor | eight bisection transients | 198 | 5 min |
+| power_block | power block alone, four transients | 8 to 11 a corner | |
 
-Every testbench is inside its share. The offset testbench comes closest, and in an earlier full run, with other simulations on the machine, it took up to 182 s a sample. The full run, planted fault included, took 13 minutes on 8 cores, inside the 30 minute aim.
+The pattern testbench is over its share by about 30%, because it now writes with column 1 selected between the passes, and the access testbench is over its share by about 80%, because it times both Q edges, reads against the applied offset and measures the other cycles. The full run took 21 minutes on 8 cores (spec rows 834 s, planted fault 229 s), inside the 30 minute aim.
 
 ## Open items
 
-The project also keeps two block testbenches that no row uses: `injector_block` (tap string and injector, settled levels and settling after a kick) and `body_step` (the body-effect prediction that the aggressor testbench also computes). They run by hand with a scratch configuration that lists `tap_string` and `injector`.
+The project also keeps two block testbenches that no row uses: `injector_block` (tap string and injector, settled levels and settling after a kick) and `body_step` (the body-effect prediction that the aggressor and access testbenches also compute). They run by hand with a scratch configuration that lists `tap_string` and `injector`.
 
-`signoff/pending` lists every row that is not met and every part that is not built: the real-number model, the sequencer's own bench and flow, the drawn and extracted core, three of the four planted faults, the crossing runs and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
+`signoff/pending` lists every row that is not met and every part that is not built: the aggressor row, the real-number model, the sequencer's own bench and flow, the drawn and extracted core, three of the four planted faults, the crossing runs and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
