@@ -21,9 +21,9 @@ set groups {
     {latches    "control: input latches"
         {{control XL[ACWD]*}}}
     {timed      "control: wordline enable, timed lines, their gate loads"
-        {{control XE*} {control XC[0-9]*} {control XXA*} {control XL[0-9]*}}}
+        {{control XC[0-9]*} {control XXA*} {control XL[0-9]*}}}
     {rstart     "control: replica start and RSTART load"
-        {{control XRE*} {control XRC*} {control XRSTART*} {control XLRS*}}}
+        {{control XRC*} {control XRSTART*} {control XLRS*}}}
     {control    "control: decode, precharge drivers, write, select"
         {{control *}}}
     {wordline   "wordline drivers and rows"
