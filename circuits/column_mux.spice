@@ -5,4 +5,6 @@
 * the bitlines within the 0.55 ns sensing budget
 XMA BL SEL_B DL VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.41 as=0.41 pd=3.54 ps=3.54
 XMB BLB SEL_B DLB VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.41 as=0.41 pd=3.54 ps=3.54
+
+* SEL_B (5 fF) switches only on a change of column
 .ends

@@ -32,4 +32,6 @@ Cwsnb snb VSS 2f
 Cwtail tail VSS 1f
 Cwout OUT VSS 1f
 Cwoutb OUTB VSS 1f
+* switched per read: SAE gates 4 fF, the falling inner node and the data line
+* behind it about 8 fF, tail 3 fF, one of OUT and OUTB 6 fF
 .ends

@@ -1,4 +1,4 @@
-* Write driver on the critical column
+* Write driver of one column
 .subckt write_driver BL BLB WRITE D VDDP VSS
 
 * data inverter
@@ -14,4 +14,6 @@ XWB BLB WRITE sb VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.27 pd=4.5
 XDB sb D VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.27 as=0.54 pd=2.27 ps=4.54
 
 Cwdb db VSS 0.5f
+
+* nothing switches in a read, and DW only when the written data changes
 .ends
