@@ -19,7 +19,7 @@ XGL VSS rwlf VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.24 pd=3.
 Cwrwl rwlf VSS 3f
 
 * replica cells
-* One read stack on a replica bitline of 8 rows falls about 6 times as fast
+* One read stack on a replica bitline of 10 rows falls about 5 times as fast
 * as a bitline. The short line keeps the replica's switched charge small, and
 * the slow fall lets the latch stop it near the trip. The pull-down sits on
 * lb, at VDDP like a cell's stored 1 until the latch sets, so the replica
@@ -29,9 +29,9 @@ XR1A rbl rwlf r1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=
 XR1D r1 lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 XR2A VSS rwlf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.057 as=0.113 pd=0.69 ps=1.38
 
-* replica bitline, 8 rows of wire and 6 idle cells storing 1
-XRL rbl VSS VDDC VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=4.2 ps=4.2
-Cwrbl rbl VSS 8f
+* replica bitline, 10 rows of wire and 8 idle cells storing 1
+XRL rbl VSS VDDC VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.47 as=0.47 pd=5.6 ps=5.6
+Cwrbl rbl VSS 10f
 
 * replica precharge
 XPR rbl RPRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
