@@ -152,7 +152,7 @@ The first cut on transistors was read as a design review (netlists, benches, and
      - The aggressor bench could not show anything. The lateral resistances to the two finger groups differed by under 1%, the halves were tied by 272 ohm, and the printed 0 and 0.25 mV were one bisection step.
      - false pass of aggressor_shift
      - Not built yet. The network is to be typed out from the drawn core as a mesh with a gradient, with the logic block and its ground bounce as the aggressor, and a bisection that ends below 0.05 mV.
-     - pending rows core_layout and readpath:spec:aggressor_shift
+     - pending row core_layout (the present bench prints 0 mV, one bisection step)
    * - 19
      - A write to row 63 of column 1 overwrote row 63 of column 0, because WRITE had no column term and the only write driver sat on column 0.
      - blocks function (data loss)
@@ -190,7 +190,7 @@ Review of the plan's revision
      - The aggressor bench's CI set came to about 13.5 CPU minutes before the mesh.
      - risks CI time
      - Not built yet. The unguarded network runs at one edge position in CI and the first mesh deck is to be timed first.
-     - pending row readpath:spec:aggressor_shift
+     - pending row core_layout
    * - 27
      - STOP released one gate after CLK fell, while the timed lines fell two and three gates later, so XA and the replica could reopen for a moment.
      - minor

@@ -1,33 +1,33 @@
 # Read energy
 
-The access testbench reads 0.925 pJ at tt for one whole read cycle from VDD and VDDC (row 63 after row 62, same group and column), against the specification's 1 pJ. The table below splits that read by supply group. It comes from `make energy` at revision 2df5442 with a clean tree (04:24 UTC on 2026-12-25). The script copies the access testbench and the circuits under `build/energy/`, gives each group of instances its own 0 V source on its rail, and integrates each source over the same 28 to 36 ns window. The groups add up to the testbench's own figure. A net's charge is booked to the group that drives it.
+The access testbench reads 0.930 pJ at tt for one whole read cycle from VDD and VDDC (row 63 after row 62, same group and column), against the specification's 1 pJ. The table below splits that read by supply group. It comes from `make energy` at revision bb43164 with a clean tree (05:24 UTC on 2026-12-25). The script copies the access testbench and the circuits under `build/energy/`, gives each group of instances its own 0 V source on its rail, and integrates each source over the same 28 to 36 ns window. The groups add up to the testbench's own figure. A net's charge is booked to the group that drives it.
 
 | Group | First cut (pJ) | Now (pJ) | Plan budget (pJ) |
 |---|---|---|---|
-| bitline restore (column core precharge, data lines) | 0.60 | 0.178 | 0.12 |
+| bitline restore (column core precharge, data lines) | 0.60 | 0.183 | 0.12 |
 | wordline drivers and wordline rows | 0.19 | 0.092 | 0.08 |
 | wordline enable, timed lines and their gate loads | 0.17 | 0.158 | 0.15 |
 | input latches | 0.14 | 0.000 | 0.10 |
 | decode, precharge drivers, write and select | 0.09 | 0.046 | 0.07 |
 | replica start (RSTART and its load) | 0.135 | 0.090 | |
 | replica wordline driver | 0.054 | 0.038 | |
-| replica bitline and cells | 0.073 | 0.044 | |
-| detector, trip latch and SAE driver | 0.11 | 0.104 | |
+| replica bitline and cells | 0.073 | 0.050 | |
+| detector, trip latch and SAE driver | 0.11 | 0.100 | |
 | wordline stop (STOP_B) | | 0.071 | |
-| replica total, with SAE | 0.37 | 0.347 | 0.25 |
+| replica total, with SAE | 0.37 | 0.349 | 0.25 |
 | precharged flag | 0.039 | 0.000 | 0.01 |
-| mux, sense amplifier, injector | 0.05 | 0.070 | 0.05 |
-| output latch and power block | 0.03 | 0.035 | 0.03 |
-| Total | 1.69 | 0.925 | 0.86 |
+| mux, sense amplifier, injector | 0.05 | 0.067 | 0.05 |
+| output latch and power block | 0.03 | 0.036 | 0.03 |
+| Total | 1.69 | 0.930 | 0.86 |
 
 The first-cut column is the split from the review of the first cut, with its groups drawn slightly differently. The input latches show no energy here because no input changes in this cycle.
 
 ## What took the energy out
 
 - Local wordlines. A read opens the eight cells of column 0 only, and the other three columns stay precharged. With the precharge released only in the selected column, PRE_B also toggles one column's gates.
-- Stop from the replica. The replica timer's trip latch sets SAE and, in a read, pulls STOP_B low one gate after the trip. STOP_B closes the column's wordline-enable gate, and the far end of the wordline falls 0.43 ns after STOP_B at tt (see the wordline stop path note). The bitline of column 0 swings about 0.65 V.
+- Stop from the replica. The replica timer's trip latch sets SAE and, in a read, pulls STOP_B low one gate after the trip. STOP_B closes the column's wordline-enable gate, and the far end of the wordline falls 0.43 ns after STOP_B at tt (see the wordline stop path note). The bitline of column 0 swings about 0.7 V.
 - Single-phase input latches (see the input latch note). They draw from VDDP only when their input changes.
-- A short replica bitline (8 rows) with one read stack, whose pull-down the trip latch turns off, so the replica bitline stops at about 0.1 V instead of running below ground. The precharged flag is enabled only from the release of power-down until RDY is latched.
+- A short replica bitline (10 rows) with one read stack, whose pull-down the trip latch turns off, so the replica bitline stops at about 0.1 V instead of running below ground. The precharged flag is enabled only from the release of power-down until RDY is latched.
 
 ## Where it still goes
 
@@ -35,4 +35,4 @@ The replica is the largest overrun against the plan. Its start copies one timed 
 
 ## Other cycles
 
-The access testbench prints two more figures beside energy_pj, for the datasheet. A read that changes row group and column (energy_change_pj, measured on the cycle whose low phase carries that change) reads 1.68 pJ at tt. Six input latches switch their outputs and the decoder behind them, and one group line with 32 row-driver inputs (about 60 fF) rises while the other falls. The plan's estimate of about 0.09 pJ for this change was far too low. A write cycle (energy_write_pj) reads 1.11 pJ, because the written column's bitline is pulled to 0 V and restored. These two figures are from the access testbench at tt on revision 2df5442 and gate nothing.
+The access testbench prints two more figures beside energy_pj, for the datasheet. A read that changes row group and column (energy_change_pj, measured on the cycle whose low phase carries that change) reads 1.70 pJ at tt. Six input latches switch their outputs and the decoder behind them, and one group line with 32 row-driver inputs (about 60 fF) rises while the other falls. The plan's estimate of about 0.09 pJ for this change was far too low. A write cycle (energy_write_pj) reads 1.11 pJ, because the written column's bitline is pulled to 0 V and restored. These two figures are from the access testbench at tt in the CI run of revision bb43164 and gate nothing.

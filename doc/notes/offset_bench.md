@@ -18,6 +18,8 @@ The aggressor bench holds two copies of a latch NMOS at 20 uA and VDS = 0.9 V wi
 
 In test mode the bitlines follow the tap string, and in the 0.8 ns between the rising edge of CLK and SAE both dip, by 3.8 mV (pulled BL at level -20 mV) and 5.2 mV (reference BLB). The pulled bitline sits behind up to 7.5 kohm of string and two switches and the reference bitline behind tap 0 and two switches, so the reference follows the disturbance faster. Just before SAE the differential is about 7% below the applied level (-18.6 mV at the bitlines and -18.5 mV at the data lines for an applied -20 mV, against -19.86 mV settled). The sequencer therefore reports offsets about 7% too large, on top of its 1.25 mV quantization. With a -8.9 mV offset it reported -11.25 mV (error 2.4 mV). Moving the sweep's common level from VDD - 0.1 V to VDD - 0.02 V moved that offset by only 0.25 mV, so the common level is not the cause.
 
-## Aggressor bisection stuck at its limit after the local wordlines
+## Aggressor bisection stuck at its limit with an early SAE
 
-On the reworked read path every run of the aggressor bench ends its bisection at -15.875 mV, the edge of its range, with bisection_in_range = 0 (full run of 04:24 UTC on 2026-12-25, revision 2df5442). That holds without an aggressor edge and with SUBA and SUBB tied to 0 V through the known-step sources. In a scratch copy of the first run at tt the latch resolved toward DL high while DL sat 12 mV below DLB, and SUBA and SUBB stayed within 2 mV of ground. The offset bench, which drives the same column through the same 1 kohm sources, sweeps to -0.125 mV at tt and gives a 30-sample sigma of 4.77 mV in the same full run, so the latch itself is not offset by 15 mV. The difference between the two benches has not been found. The aggressor rows stay open, and the bench is to be rebuilt with the substrate network from the drawn core.
+With the 8-row replica bitline every run of the aggressor bench ended its bisection at -15.875 mV, the edge of its range, with bisection_in_range = 0 (full run of 04:24 UTC on 2026-12-25, revision 2df5442). That held without an aggressor edge and with SUBA and SUBB tied to 0 V through the known-step sources. In a scratch copy of the first run at tt the latch resolved toward DL high while DL sat 12 mV below DLB, and SUBA and SUBB stayed within 2 mV of ground. The offset bench, which drives the same column through the same 1 kohm sources with the same clock, swept to -0.125 mV in the same run.
+
+With the 10-row replica bitline (see the replica note), SAE fires about 20 ps later at tt, and the aggressor bench's baselines are back at -0.125 mV with the known step moving the offset by 3.5 mV against a predicted 4.45 mV (CI run of 05:24 UTC on revision bb43164). The mechanism that made the reads of this bench go one way was not isolated. The bench's printed 0 mV shifts are still one bisection step, as the review of the first cut found, and the bench is to be rebuilt with the substrate network from the drawn core.
