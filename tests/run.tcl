@@ -47,19 +47,21 @@ proc address_at {deck time} {
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set committed [read [set f [open benches/pattern.sp]]][close $f]
 set generated [exec tclsh benches/pattern.tcl]
 
-# generated deck
-check "pattern deck matches its generator" {
-    expect "committed deck" [string equal [string trimright $committed] [string trimright $generated]] 1
+# committed file against a fresh run of its generator
+proc matches_generator {output generator} {
+    set committed [read [set f [open $output]]][close $f]
+    set fresh [exec tclsh $generator]
+    expect "committed $output" [string equal [string trimright $committed] [string trimright $fresh]] 1
 }
 
-# generated control netlist
+# generated netlists
+check "pattern deck matches its generator" {
+    matches_generator benches/pattern.sp benches/pattern.tcl
+}
 check "control netlist matches its generator" {
-    set committed_control [read [set f [open circuits/control.spice]]][close $f]
-    set generated_control [exec tclsh circuits/control.tcl]
-    expect "committed control netlist" [string equal [string trimright $committed_control] [string trimright $generated_control]] 1
+    matches_generator circuits/control.spice circuits/control.tcl
 }
 
 # address valid exactly inside the setup and hold window of each edge
