@@ -87,7 +87,7 @@ XK1N rbln fin VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.11 as=0.11 pd=1.
 XK2P RBLOK rbln VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22
 XK2N RBLOK rbln VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
 
-* switched per read: RWL 8 fF, rn 3 fF, replica bitline 14 fF over about 1.7 V,
+* switched per read: RWL 8 fF, rn 3 fF, replica bitline 17 fF over about 1.7 V,
 * d1 9 fF, lb 14 fF, STOP_B 22 fF with control's gates, SAE 15 fF
 Cwsae SAE VSS 3f
 Cwd1 d1 VSS 0.5f
