@@ -24,7 +24,9 @@ Renable enable_source inj_en 1k
 
 * Device under test
 Xstring vddp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 itest 0 tap_string
-Xinjector t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 bl blb
+Xreference vddp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 rend 0 tap_string
+Xinjector t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 bl blb
 + code4 code3 code2 code1 code0 inj_en vddp 0 injector
 
 * Bitline loads

@@ -1,4 +1,4 @@
-* Column core: precharge, 4:1 mux, sense amplifier, tap string and injector
+* Column core: precharge, 4:1 mux, sense amplifier, tap strings and injector
 .subckt column_core BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_B3 PRE_B2 PRE_B1 PRE_B0 SEL_B3 SEL_B2 SEL_B1 SEL_B0
 + SAE OUT OUTB CODE4 CODE3 CODE2 CODE1 CODE0 INJ_EN ITEST VDDP VSS SUBA SUBB VSUB
 
@@ -19,7 +19,12 @@ XSA DL DLB SAE OUT OUTB VDDP VSS SUBA SUBB VSUB sense_amp
 
 * offset injection on the critical column
 XTS VDDP t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ITEST VSUB tap_string
-XINJ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 BL0 BLB0
+
+* reference string, bottom end open
+XTR VDDP r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 rend VSUB tap_string
+
+XINJ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 BL0 BLB0
 + CODE4 CODE3 CODE2 CODE1 CODE0 INJ_EN VDDP VSS injector
 
 * data lines, 12 um across the four columns to the latch

@@ -1,5 +1,6 @@
 * Offset test injector, tap select and sign crossbar
-.subckt injector TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 BL BLB CODE4 CODE3 CODE2 CODE1 CODE0 INJ_EN VDDP VSS
+.subckt injector TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
++ RTAP0 RTAP1 RTAP2 RTAP3 RTAP4 RTAP5 RTAP6 RTAP7 RTAP8 RTAP9 RTAP10 RTAP11 RTAP12 RTAP13 RTAP14 RTAP15 BL BLB CODE4 CODE3 CODE2 CODE1 CODE0 INJ_EN VDDP VSS
 
 * Code inverters
 Xinv_code0 CODE0 VSS VSS VDDP VDDP CODE0_B sky130_fd_sc_hd__inv_1
@@ -7,7 +8,6 @@ Xinv_code1 CODE1 VSS VSS VDDP VDDP CODE1_B sky130_fd_sc_hd__inv_1
 Xinv_code2 CODE2 VSS VSS VDDP VDDP CODE2_B sky130_fd_sc_hd__inv_1
 Xinv_code3 CODE3 VSS VSS VDDP VDDP CODE3_B sky130_fd_sc_hd__inv_1
 Xinv_code4 CODE4 VSS VSS VDDP VDDP CODE4_B sky130_fd_sc_hd__inv_1
-Xinv_enable INJ_EN VSS VSS VDDP VDDP ENABLE_B sky130_fd_sc_hd__inv_1
 
 * Low predecode, gated by INJ_EN
 Xlow0 INJ_EN CODE1_B CODE0_B VSS VSS VDDP VDDP LOW0 sky130_fd_sc_hd__and3_1
@@ -64,8 +64,26 @@ Xtap13 PULL SELECT13_B TAP13 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=
 Xtap14 PULL SELECT14_B TAP14 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtap15 PULL SELECT15_B TAP15 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Reference switch onto REF
-Xreference REF ENABLE_B TAP0 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Reference switches onto REF
+* REF takes the same tap of the reference string, which carries no current, so
+* both bitlines sit behind the same resistance and the same 16 switch junctions.
+* A VDDP or SAE disturbance then reaches them alike and leaves the step intact.
+Xreference0 REF SELECT0_B RTAP0 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference1 REF SELECT1_B RTAP1 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference2 REF SELECT2_B RTAP2 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference3 REF SELECT3_B RTAP3 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference4 REF SELECT4_B RTAP4 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference5 REF SELECT5_B RTAP5 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference6 REF SELECT6_B RTAP6 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference7 REF SELECT7_B RTAP7 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference8 REF SELECT8_B RTAP8 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference9 REF SELECT9_B RTAP9 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference10 REF SELECT10_B RTAP10 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference11 REF SELECT11_B RTAP11 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference12 REF SELECT12_B RTAP12 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference13 REF SELECT13_B RTAP13 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference14 REF SELECT14_B RTAP14 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xreference15 REF SELECT15_B RTAP15 VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sign crossbar
 Xpull_blb BLB PULL_BLB_B PULL VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -75,7 +93,7 @@ Xreference_blb BLB PULL_BL_B REF VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16
 
 * Wire loads
 Cw_pull PULL VSS 3f
-Cw_reference REF VSS 1f
+Cw_reference REF VSS 3f
 Cw_bl BL VSS 1f
 Cw_blb BLB VSS 1f
 .ends

@@ -78,7 +78,7 @@ Plan review
    * - 13
      - After the latch kickback the bitline settles back through up to 10 kohm in test mode.
      - risks sequencer agreement
-     - The test clock has a 50 ns low phase, and the offset bench prints the settling residual at each strobe. The string and switch path measures 9.4 kohm and settles a 0.52 V kick to 0.1 mV in 14.3 ns at tt.
+     - The test clock has a 50 ns low phase, and the offset bench prints the settling residual at each strobe. The string and switch path measures 9.4 kohm and settles a 0.52 V kick to 0.1 mV in 14.3 ns at tt (16.5 ns at ss). With the reference string, a kick on the reference bitline settles through the same resistance.
      - offset bench, injector block bench
    * - 14
      - A header sized to carry the wordline edge alone leaks 2.2 uA at ff, 125 C.
@@ -158,6 +158,21 @@ The first cut on transistors was read as a design review (netlists, benches, and
      - blocks function (data loss)
      - A write driver a column, each enabled by WRITE and its latched COL bit, and a write opens only the written column's local wordline.
      - pattern bench (writes with COL1 selected between each write pass and read pass, own row column_writes)
+   * - 20
+     - ``make test`` simulated nothing. With the access bench's read sample times swapped it passed, and the access row was met while ``read_ok`` was 0.
+     - hides faults
+     - The access bench's read checks sit in their own include, which ``make test`` runs on a synthetic Q with known edges in both orders, and a planted swap of the two sample times must make that test fail. ``make test`` also simulates the power block and holds its figures to known answers, ``read_ok`` has its own row, and ``make tt`` counts the rows met and missed.
+     - ``make test``, row access_reads
+   * - 21
+     - The sequencer's search read about 7% large. In test mode both bitlines dipped 4 to 5 mV between CLK and SAE, and the pulled one, behind up to 7.5 kohm of string, recovered more slowly than the reference behind tap 0. The agreement row held only up to about 25 mV of offset (worst of 30 samples 2.38 mV).
+     - risks sequencer agreement
+     - The dip is VDDP's own bounce at the CLK edge, which reaches both bitlines through the string and through the PMOS junctions in the VDDP well. The reference bitline now takes the same tap of a second string that carries no current, so both bitlines sit behind the same resistance and the same switch load and the disturbance reaches them alike. The offset bench prints the dip and the change of the differential at each strobe.
+     - offset bench (droop_mv_k, droop_error_mv_k), row sequencer_agreement
+   * - 22
+     - The offset co-simulation needs ngspice's Icarus shim with libvvp, which the distribution's iverilog package does not ship, while the tools step installed packages by command name only.
+     - risks CI on a fresh machine
+     - ``make tools`` runs a short co-simulation of the compiled sequencer through the shim and names what is missing when it cannot.
+     - ``make tools`` in ``.ci/run``
 
 Review of the plan's revision
 -----------------------------

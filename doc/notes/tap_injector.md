@@ -8,9 +8,15 @@ The first cut used 2/0.15 PMOS for every tap and crossbar switch. At tap 15 the 
 
 A 55 fC kick (0.5 V on 110 fF) only moved the pulled bitline by about 0.43 V. The selected PULL node carries 17 switch drains (about 40 fF) and sits behind one switch of about 1 kohm, so it shares the kick with the bitline. The testbench now removes about 90 fC, which gives the intended 0.5 V drop.
 
+## Reference string
+
+The reference bitline first hung from tap 0 through one switch, about 1.9 kohm from VDDP, while the pulled bitline sat behind its tap, up to 9.4 kohm at tap 15. In test mode VDDP bounces at every CLK edge (up 7 mV, then down 3 mV before SAE at tt), and the bitlines follow it both through the string and through the junctions and gates of the PMOS devices in the VDDP well. With unequal paths the two bitlines followed it differently, and at SAE the differential was about 5% short of the applied level (offset bench note).
+
+The reference bitline now takes the same tap of a second string, whose bottom end is left open, so it carries no current and every one of its taps sits at VDDP. REF has its own 16 switches, driven by the same select lines as PULL's. Both bitlines then see the same resistance and the same switch load for every code, and the disturbance reaches them alike. The cost is 18 res_high_po segments and 16 switches, which sit beside the tap string and draw nothing. A kick on the reference bitline now settles through the same path as one on the pulled bitline, 14.3 ns to 0.1 mV at tt and 16.5 ns at ss (injector block bench, scratch configuration, 2026-12-25).
+
 ## Off leakage at 125 C
 
-With INJ_EN low, each bitline held 0.3 V below VDDP leaks 18.6 nA into the string through its two off crossbar switches at ff, 125 C (4 pA at tt). With INJ_EN high, the same leakage moves the settled difference by up to 74 uV against the tap voltage. Both are small next to the access-device leakage that the hot crossing runs already measure. If they ever matter, the crossbar switches can take a longer L.
+With INJ_EN low, each bitline held 0.3 V below VDDP leaks 30 nA into the injector through its two off crossbar switches at ff, 125 C (8 pA at tt, injector block bench with the reference string). With INJ_EN high, the same leakage moves the settled difference by up to 0.17 mV at code 15 against the tap voltage. Both are small next to the access-device leakage that the hot crossing runs measure. If they ever matter, the crossbar switches can take a longer L.
 
 ## Metal strap model
 
