@@ -2,14 +2,18 @@
 
 BENCHES := pattern access wake sleep offset aggressor power_block
 
-.PHONY: all tools rtl decks tt test signoff clean
+.PHONY: all tools packages rtl decks tt test signoff clean
 
 all: tools rtl decks
 
 # Debian packages for any tool the machine lacks
 TOOLS := tclsh:tcl patch:patch iverilog:iverilog verilator:verilator yosys:yosys ngspice:ngspice
 
-tools:
+# The packages give commands only. cosim-check (mk/rtl.mk) then proves that
+# ngspice can run the sequencer through its Icarus shim.
+tools: packages cosim-check
+
+packages:
 	@missing=""; for pair in $(TOOLS); do \
 	  command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; \
 	done; \
@@ -19,6 +23,7 @@ tools:
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 
 include mk/rtl.mk
+include mk/crossings.mk
 
 # generated netlists
 decks: benches/pattern.sp circuits/control.spice
@@ -29,15 +34,9 @@ benches/pattern.sp: benches/pattern.tcl
 circuits/control.spice: circuits/control.tcl
 	tclsh circuits/control.tcl > $@
 
-# every bench at the typical corner, nominal devices, with a summary
-# A missed row is only reported here; a bench that gives no figure fails.
+# every bench at the typical corner, nominal devices, with a count of rows met and missed
 tt: all
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/readpath.toml $$bench --corner tt --samples 0; \
-	done > build/tt_log.txt 2>&1; \
-	grep -E "^row |^[a-z_]+ tt: " build/tt_log.txt | tee build/tt_summary.txt; \
-	! grep -q "not measured" build/tt_summary.txt
+	tclsh mk/tt.tcl $(BENCHES)
 
 # read energy of the access testbench by supply group, table in build/energy/groups.txt
 .PHONY: energy

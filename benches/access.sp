@@ -125,9 +125,7 @@ let iso_off = supply - 0.5
 * Every measure that can fail is guarded, because a failed one voids the run.
 * A read whose Q is wrong leaves its time out.
 
-* CLK and SAE of the timed reads
-meas tran tclk62 when v(clk)=$&half rise=1
-meas tran tclk63 when v(clk)=$&half rise=2
+* SAE of the timed reads
 meas tran sae62_low find v(x1.sae) at=20n
 meas tran sae62_peak max v(x1.sae) from=20n to=24n
 meas tran sae63_low find v(x1.sae) at=28n
@@ -141,40 +139,21 @@ if sae63_ok gt 0
   meas tran tsae63 when v(x1.sae)=$&half rise=1 from=28n
 end
 
-* Q before and after each timed read
-meas tran q_start find v(q) at=19.9n
-meas tran q62 find v(q) at=27.8n
-meas tran q63 find v(q) at=35.8n
-let rise_ok = (q_start lt half) * (q62 gt half)
-let fall_ok = (q62 gt half) * (q63 lt half)
-let read_ok = rise_ok * fall_ok
+.endc
 
-* rising Q, row 62
+* Q samples, edges and access times of the timed reads
+.include benches/access_reads.inc
+
+.control
+* SAE to Q of the timed reads
 if rise_ok * sae62_ok gt 0
-  meas tran tq62 when v(q)=$&half rise=last from=20n to=27.8n
-  let access_rise_ns = (tq62 - tclk62) * 1e9
   let sae_to_q_rise_ns = (tq62 - tsae62) * 1e9
-  echo "access_rise_ns = $&access_rise_ns"
   echo "sae_to_q_rise_ns = $&sae_to_q_rise_ns"
 end
-
-* falling Q, row 63
 if fall_ok * sae63_ok gt 0
-  meas tran tq63 when v(q)=$&half fall=last from=28n to=35.8n
-  let access_fall_ns = (tq63 - tclk63) * 1e9
   let sae_to_q_fall_ns = (tq63 - tsae63) * 1e9
-  echo "access_fall_ns = $&access_fall_ns"
   echo "sae_to_q_fall_ns = $&sae_to_q_fall_ns"
 end
-
-if read_ok * sae62_ok * sae63_ok gt 0
-  let access_ns = access_rise_ns
-  if access_fall_ns gt access_ns
-    let access_ns = access_fall_ns
-  end
-  echo "access_ns = $&access_ns"
-end
-echo "read_ok = $&read_ok"
 
 * latch decision, SAE to the winning output, slower of the two reads
 * Each is timed only if that output was low at SAE and high late in the phase.

@@ -358,9 +358,14 @@ foreach group $groups {
 }
 set output [list [lindex $deck_lines 0] \
     ".global [join [lmap pair $used {string cat group_[join $pair _]}]]"]
+# the group measures go before the last .endc only
+set last_endc -1
+foreach index [lsearch -all -regexp -nocase $deck_lines {^\s*\.endc}] {set last_endc $index}
 set tran 0
 set endc 0
+set index 0
 foreach line [lrange $deck_lines 1 end] {
+    incr index
     if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> path] && [dict exists $files $path]} {
         set line ".include $scratch/$path"
     }
@@ -368,7 +373,7 @@ foreach line [lrange $deck_lines 1 end] {
         lappend output {*}$saves
         set tran 1
     }
-    if {[regexp -nocase {^\s*\.endc} $line]} {
+    if {$index == $last_endc} {
         lappend output {*}$measures
         set endc 1
     }

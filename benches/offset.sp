@@ -8,6 +8,10 @@ Vilsa offset bench: bitline sweep and co-simulated sequencer search in one trans
 * reports it as an error, so the whole bench is one transient. The sweep comes
 * first and bisects with a bench integrator, then the sequencer runs its search.
 
+* Every cell stores the same bit, drawn or not. With 0 the off cells leak from
+* BL, with 1 from BLB.
+.param stored=0
+
 * supplies and test current
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vddc}
@@ -33,8 +37,8 @@ Xclk sweep_clk seq_clk 0 0 vdd vdd clk sky130_fd_sc_hd__or2_2
 * read path, column 0, no drawn row, read
 X1 vdd vddc 0 0 0 0 clk low low low low low low low low low high low low tm
 + code4 code3 code2 code1 code0 low itest q rdy bg bgb readpath
-Vbg bg 0 0
-Vbgb bgb 0 {vddc}
+Vbg bg 0 {vddc*stored}
+Vbgb bgb 0 {vddc*(1-stored)}
 
 * Q load, 20 um of wire and a flip-flop input
 * The flip-flop has its own source at the VDD level, so its internal current
@@ -78,28 +82,29 @@ Blevel level 0 v = ((v(code4) > {vdd/2}) ? 2.5m : -2.5m) * ((v(code3) > {vdd/2})
 Bresidual residual 0 v = abs(v(x1.bl0) - v(x1.blb0) - v(level))
 
 .ic v(state)=0
-.ic v(x1.xcol.xc48.q)=0 v(x1.xcol.xc48.qb)={vddc}
-.ic v(x1.xcol.xc49.q)=0 v(x1.xcol.xc49.qb)={vddc}
-.ic v(x1.xcol.xc50.q)=0 v(x1.xcol.xc50.qb)={vddc}
-.ic v(x1.xcol.xc51.q)=0 v(x1.xcol.xc51.qb)={vddc}
-.ic v(x1.xcol.xc52.q)=0 v(x1.xcol.xc52.qb)={vddc}
-.ic v(x1.xcol.xc53.q)=0 v(x1.xcol.xc53.qb)={vddc}
-.ic v(x1.xcol.xc54.q)=0 v(x1.xcol.xc54.qb)={vddc}
-.ic v(x1.xcol.xc55.q)=0 v(x1.xcol.xc55.qb)={vddc}
-.ic v(x1.xcol.xc56.q)=0 v(x1.xcol.xc56.qb)={vddc}
-.ic v(x1.xcol.xc57.q)=0 v(x1.xcol.xc57.qb)={vddc}
-.ic v(x1.xcol.xc58.q)=0 v(x1.xcol.xc58.qb)={vddc}
-.ic v(x1.xcol.xc59.q)=0 v(x1.xcol.xc59.qb)={vddc}
-.ic v(x1.xcol.xc60.q)=0 v(x1.xcol.xc60.qb)={vddc}
-.ic v(x1.xcol.xc61.q)=0 v(x1.xcol.xc61.qb)={vddc}
-.ic v(x1.xcol.xc62.q)=0 v(x1.xcol.xc62.qb)={vddc}
-.ic v(x1.xcol.xc63.q)=0 v(x1.xcol.xc63.qb)={vddc}
-.ic v(x1.xlc1.q)=0 v(x1.xlc1.qb)={vddc}
-.ic v(x1.xlc2.q)=0 v(x1.xlc2.qb)={vddc}
-.ic v(x1.xlc3.q)=0 v(x1.xlc3.qb)={vddc}
+.ic v(x1.xcol.xc48.q)={vddc*stored} v(x1.xcol.xc48.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc49.q)={vddc*stored} v(x1.xcol.xc49.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc50.q)={vddc*stored} v(x1.xcol.xc50.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc51.q)={vddc*stored} v(x1.xcol.xc51.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc52.q)={vddc*stored} v(x1.xcol.xc52.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc53.q)={vddc*stored} v(x1.xcol.xc53.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc54.q)={vddc*stored} v(x1.xcol.xc54.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc55.q)={vddc*stored} v(x1.xcol.xc55.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc56.q)={vddc*stored} v(x1.xcol.xc56.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc57.q)={vddc*stored} v(x1.xcol.xc57.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc58.q)={vddc*stored} v(x1.xcol.xc58.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc59.q)={vddc*stored} v(x1.xcol.xc59.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc60.q)={vddc*stored} v(x1.xcol.xc60.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc61.q)={vddc*stored} v(x1.xcol.xc61.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc62.q)={vddc*stored} v(x1.xcol.xc62.qb)={vddc*(1-stored)}
+.ic v(x1.xcol.xc63.q)={vddc*stored} v(x1.xcol.xc63.qb)={vddc*(1-stored)}
+.ic v(x1.xlc1.q)={vddc*stored} v(x1.xlc1.qb)={vddc*(1-stored)}
+.ic v(x1.xlc2.q)={vddc*stored} v(x1.xlc2.qb)={vddc*(1-stored)}
+.ic v(x1.xlc3.q)={vddc*stored} v(x1.xlc3.qb)={vddc*(1-stored)}
 
 .control
 save v(vdd) v(state) v(seq_clk) v(x1.sae) v(residual) v(level) v(done) v(range)
++ v(x1.bl0) v(x1.blb0)
 + v(off6) v(off5) v(off4) v(off3) v(off2) v(off1) v(off0)
 tran 0.2n 420n 0 2n
 
@@ -132,27 +137,25 @@ let points = length(above)
 let rises = (above[1,points-1] - above[0,points-2]) gt 0
 let sae_count = mean(rises) * (points - 1)
 
-* settling just before each strobe
-meas tran strobe1 when v(seq_clk)='half' rise=1
-meas tran strobe2 when v(seq_clk)='half' rise=2
-meas tran strobe3 when v(seq_clk)='half' rise=3
-meas tran strobe4 when v(seq_clk)='half' rise=4
-meas tran strobe5 when v(seq_clk)='half' rise=5
-let before1 = strobe1 - 0.2e-9
-let before2 = strobe2 - 0.2e-9
-let before3 = strobe3 - 0.2e-9
-let before4 = strobe4 - 0.2e-9
-let before5 = strobe5 - 0.2e-9
-meas tran residual1 find v(residual) at=before1
-meas tran residual2 find v(residual) at=before2
-meas tran residual3 find v(residual) at=before3
-meas tran residual4 find v(residual) at=before4
-meas tran residual5 find v(residual) at=before5
-let settle_residual_mv_1 = residual1 * 1000
-let settle_residual_mv_2 = residual2 * 1000
-let settle_residual_mv_3 = residual3 * 1000
-let settle_residual_mv_4 = residual4 * 1000
-let settle_residual_mv_5 = residual5 * 1000
+* settling and droop at each strobe
+* The residual is taken 0.2 ns before the strobe's CLK edge. The droop is the
+* lower bitline's dip from there to SAE, and its error the change of the
+* bitline differential over the same interval.
+let difference = v(x1.bl0) - v(x1.blb0)
+let lower = (v(x1.bl0) lt v(x1.blb0)) * v(x1.bl0) + (v(x1.bl0) ge v(x1.blb0)) * v(x1.blb0)
+foreach k 1 2 3 4 5
+  meas tran strobe_$k when v(seq_clk)='half' rise=$k
+  let before_$k = strobe_$k - 0.2e-9
+  meas tran sense_$k when v(x1.sae)='half' rise=1 td=strobe_$k
+  meas tran residual_$k find v(residual) at=before_$k
+  meas tran lower_before_$k find lower at=before_$k
+  meas tran lower_min_$k min lower from=before_$k to=sense_$k
+  meas tran difference_before_$k find difference at=before_$k
+  meas tran difference_sense_$k find difference at=sense_$k
+  let settle_residual_mv_$k = residual_$k * 1000
+  let droop_mv_$k = (lower_before_$k - lower_min_$k) * 1000
+  let droop_error_mv_$k = (difference_sense_$k - difference_before_$k) * 1000
+end
 
 echo "offset_mv = $&offset_mv"
 echo "seq_offset_mv = $&seq_offset_mv"
@@ -160,10 +163,13 @@ echo "seq_error_mv = $&seq_error_mv"
 echo "seq_range = $&seq_range"
 echo "seq_done = $&seq_done"
 echo "sae_count = $&sae_count"
-echo "settle_residual_mv_1 = $&settle_residual_mv_1"
-echo "settle_residual_mv_2 = $&settle_residual_mv_2"
-echo "settle_residual_mv_3 = $&settle_residual_mv_3"
-echo "settle_residual_mv_4 = $&settle_residual_mv_4"
-echo "settle_residual_mv_5 = $&settle_residual_mv_5"
+foreach k 1 2 3 4 5
+  let value = settle_residual_mv_$k
+  echo "settle_residual_mv_$k = $&value"
+  let value = droop_mv_$k
+  echo "droop_mv_$k = $&value"
+  let value = droop_error_mv_$k
+  echo "droop_error_mv_$k = $&value"
+end
 .endc
 .end

@@ -87,6 +87,7 @@ set datas = ( 1 0 0 )
 
 let wake_worst = 0
 let pct_low = 1000
+let bitline_low = 1000
 let rdy_drops = 0
 let first_read_ok = 0
 let k = 0
@@ -97,7 +98,7 @@ foreach case a b c
   alterparam vpark = $parks[$kk]
   alterparam d63 = $datas[$kk]
   reset
-  save v(pd) v(clk) v(q) v(rdy) v(x1.vddp) v(x1.out) v(x1.outb) v(vdd)
+  save v(pd) v(clk) v(q) v(rdy) v(x1.vddp) v(x1.out) v(x1.outb) v(vdd) v(x1.bl0) v(x1.blb0)
   tran 0.05n 24n
 
   let vsup = v(vdd)[0]
@@ -111,6 +112,7 @@ foreach case a b c
   let valid = 0
   let wake = 1000
   let pct = 0
+  let bitline_pct = 0
   let read1 = -1
   let qend1 = -1
   let qend2 = -1
@@ -125,6 +127,14 @@ foreach case a b c
     meas tran tclk2 when v(clk)=$&vh rise=2
     meas tran vclk find v(x1.vddp) at=$&tclk1
     let pct = 100*vclk/vsup
+
+    * RDY waits for VDDP and the replica bitline, not for the bitlines
+    meas tran blclk find v(x1.bl0) at=$&tclk1
+    meas tran blbclk find v(x1.blb0) at=$&tclk1
+    let bitline_pct = 100*blclk/vclk
+    if blbclk lt blclk
+      let bitline_pct = 100*blbclk/vclk
+    end
 
     * sense-amplifier outputs late in each high phase, and Q
     let tmid1 = tclk1 + 3.5e-9
@@ -180,6 +190,9 @@ foreach case a b c
   if pct lt pct_low
     let pct_low = pct
   end
+  if bitline_pct lt bitline_low
+    let bitline_low = bitline_pct
+  end
 
   * RDY drops after its first rise
   let above = v(rdy) ge vh
@@ -197,6 +210,7 @@ echo "wake_a_ns = $wake_a"
 echo "wake_b_ns = $wake_b"
 echo "wake_c_ns = $wake_c"
 echo "vddp_at_clk_pct = $&pct_low"
+echo "bitline_at_clk_pct = $&bitline_low"
 echo "rdy_drops = $&rdy_drops"
 echo "first_read_ok = $&first_read_ok"
 .endc

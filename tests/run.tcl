@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Project tests: the pattern deck generator and the sequencer RTL build.
+# Project tests: generators, sequencer build, access read checks, power block
 
 set passed 0
 set failed 0
@@ -202,6 +202,157 @@ check "sequencer compiles in Icarus" {
 }
 check "sequencer lints clean in Verilator" {
     exec verilator --lint-only -Wall rtl/offset_sequencer.sv
+}
+
+# simulation helpers
+proc require {command} {
+    if {[auto_execok $command] eq ""} {error "$command is not on the PATH"}
+}
+
+proc read_text {path} {
+    if {![file isfile $path]} {error "no file $path"}
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# figures printed as "name = value", by echo or by meas
+proc printed_figures {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} continue
+        if {![string is double -strict $value]} {error "unparsed figure line: $line"}
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {error "no figure $name"}
+    return [dict get $figures $name]
+}
+
+proc within {figures name low high} {
+    set value [figure $figures $name]
+    if {$value < $low || $value > $high} {error "$name is $value, expected $low to $high"}
+}
+
+# plain ngspice run of a deck from the current folder
+proc run_deck {deck} {
+    require ngspice
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        error "ngspice failed on $deck: [lindex [split [string trim $output] \n] end]"
+    }
+    if {[regexp -nocase -line {^.*\m(error|aborted|interrupted)\M.*$} $output line]} {
+        error "ngspice on $deck: $line"
+    }
+    return $output
+}
+
+# Access read checks
+# Each case drives CLK and Q with known edges (see the deck) through the
+# testbench's own include. An empty answer means the figure must not be printed.
+set read_cases {
+    access_reads_rise_slower {read_ok 1 access_rise_ns 1.5 access_fall_ns 1.2 access_ns 1.5}
+    access_reads_fall_slower {read_ok 1 access_rise_ns 1.1 access_fall_ns 2.3 access_ns 2.3}
+    access_reads_no_rise     {read_ok 0 access_rise_ns {} access_fall_ns {} access_ns {}}
+    access_reads_stuck_high  {read_ok 0 access_rise_ns 1.5 access_fall_ns {} access_ns {}}
+    access_reads_starts_high {read_ok 0 access_rise_ns {} access_fall_ns 1.2 access_ns {}}
+}
+
+# wrong answers over every case, run from a folder that holds benches/access_reads.inc
+proc read_check_misses {folder} {
+    global root read_cases
+    set misses {}
+    foreach {case answers} $read_cases {
+        cd $folder
+        try {
+            set output [run_deck [file join $root tests cases $case.sp]]
+        } finally {
+            cd $root
+        }
+        set figures [printed_figures $output]
+        dict for {name answer} $answers {
+            if {$answer eq ""} {
+                if {[dict exists $figures $name]} {
+                    lappend misses "$case: printed $name = [dict get $figures $name]"
+                }
+            } elseif {![dict exists $figures $name]} {
+                lappend misses "$case: no $name"
+            } elseif {abs([dict get $figures $name] - $answer) > 0.005} {
+                lappend misses "$case: $name is [dict get $figures $name], expected $answer"
+            }
+        }
+    }
+    return $misses
+}
+
+check "access read checks against known edges" {
+    set misses [read_check_misses $root]
+    if {[llength $misses]} {error [join $misses "; "]}
+}
+
+# The planted bug is applied to a copy of the include in build/, and the cases
+# run from that copy must then fail on the rise-slower read.
+check "read checks catch swapped read samples" {
+    require patch
+    set copy [file join $root build test swapped_read_samples]
+    file delete -force $copy
+    file mkdir $copy/benches
+    file copy benches/access_reads.inc $copy/benches/
+    exec patch --force --quiet -p1 -d $copy < tests/faults/swapped_read_samples.patch
+    if {[read_text $copy/benches/access_reads.inc] eq [read_text benches/access_reads.inc]} {
+        error "the patch changed nothing"
+    }
+    set misses [read_check_misses $copy]
+    if {"access_reads_rise_slower: read_ok is 0, expected 1" ni $misses} {
+        error "the swap went unnoticed: [expr {[llength $misses] ? [join $misses "; "] : "every answer right"}]"
+    }
+}
+
+# Power block at tt through signoff
+# signoff's summary line is cut short, so the figures come from the run's log.
+# signoff exits non-zero when a row is outside its limit. That verdict is
+# signoff's own, so only a missing figure stops the test here.
+check "power block at tt against its known answers" {
+    require signoff
+    set out build/test/power_block
+    file delete -force $out
+    catch {exec signoff sim signoff/readpath.toml power_block --corner tt --samples 0 --out $out 2>@1} printed
+    if {![regexp -line {^power_block tt: \w+=} $printed] || ![regexp {runs in (\S+)} $printed -> runs]} {
+        error "the run printed no figures: [string trim $printed]"
+    }
+    set log [read_text $runs/power_block/tt/run.log]
+    if {[regexp -nocase -line {^.*\m(error|aborted|interrupted)\M.*$} $log line]} {error "ngspice: $line"}
+    set figures [printed_figures $log]
+
+    # The sense divider (14/23 of VDDP) meets the reference (13/23 of VDD) at
+    # 13/14 of VDD, 92.86%, on the slow ramp.
+    within $figures trip_pct 92.36 93.36
+
+    # RDY rises only after the trip, and VDDP never passes VDD.
+    within $figures vddp_at_rdy_pct 92.86 100
+    within $figures rewake_vddp_pct 92.86 100
+    if {[figure $figures vddp90_ns] >= [figure $figures wake1_rdy_ns]} {
+        error "RDY rose before VDDP reached 90%"
+    }
+
+    # The ready latch holds RDY high while RBLOK pulses low.
+    within $figures rdy_drops 0 0
+    within $figures rdy_min_read_v 1.75 1.85
+
+    # Once RDY is latched the detector and both dividers are off.
+    within $figures detector_en_after_rdy_v -0.05 0.05
+
+    # Awake, Q follows QP, which the testbench ties to VDDP.
+    within $figures q_awake_v 1.75 1.85
+
+    # In power-down Q is isolated to 0, PDC holds the wordline clamps on, and
+    # the 3 kohm load drains VDDP (about 13 ns with 4.2 pF) long before 1.2 us.
+    within $figures q_sleep_v -0.05 0.05
+    within $figures pdc_sleep_v 1.75 1.85
+    within $figures vddp_parked_v -0.05 0.05
 }
 
 puts "$passed passed, $failed failed"

@@ -85,19 +85,29 @@ The read energy splits by supply group as follows (`make energy` at tt on revisi
 
 `signoff` is a tool the project needs (it must be on the PATH). Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run every testbench of the read path at the typical corner, with a summary of the rows in `build/tt_summary.txt` and every figure printed (it fails when a testbench gives no figure), in about 12 minutes:
+Install any missing Debian package (Tcl, patch, Icarus Verilog, Verilator, Yosys, ngspice), build the sequencer and check that ngspice can run it through d_cosim, in under a second when nothing is missing:
+
+    make tools
+
+The check finds ngspice's Icarus shim (`ivlng.so`) beside its code models, looks for the `libvvp.so` that the shim loads, and runs the sequencer in `tests/cases/sequencer_cosim_load.sp` for 14 TCK periods, expecting TM at 65 ns and CLK at 115 ns. The distribution's iverilog package does not ship `libvvp.so` (Icarus must be built with `--enable-libvvp`), so on a fresh machine the check can fail after every package is installed. It then names what is missing.
+
+Run the project's tests, in about 10 seconds:
+
+    make test
+
+They cover the generated netlists against their generators, the pattern deck's input windows and checks, and the sequencer's build and lint. The access testbench's read checks (`benches/access_reads.inc`) run in plain ngspice on synthetic CLK and Q waveforms in `tests/cases/`, with a rise slower than the fall, a fall slower than the rise, a Q that never rises, one that never falls and one that is high before the first read. The same cases are run on a copy of the include with the planted bug `tests/faults/swapped_read_samples.patch` applied, and must then fail. The power block testbench runs at tt through `signoff sim` (about 8 seconds), and its figures are compared with answers known from the design, such as the detector's trip at 13/14 of VDD and no fall of RDY during a read.
+
+Run every testbench of the read path at the typical corner, in 11 to 13 minutes:
 
     make tt
 
-Run the project's tests (generated netlists against their generators, the pattern deck's input windows and checks, the sequencer's build), in about 10 seconds:
-
-    make test
+Each testbench is reported as it starts and ends, with its wall time and its rows, and the last line counts the rows met, missed, with no limit (printed only) and not measured. Every figure that the testbenches print and every row line go to `build/tt_summary.txt`, signoff's output to `build/tt_log.txt`, and each run folder to `build/tt/`. A missed row is only reported, but a testbench that gives no figure or a row that is not measured makes `make tt` fail.
 
 Split the read energy of the access testbench by supply group into `build/energy/groups.txt`, in about 2 minutes:
 
     make energy
 
-Each installs any missing Debian package (Tcl, Icarus Verilog, Verilator, Yosys, ngspice) and builds the sequencer first. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
+Each of these runs `make tools` first. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Pins
 
