@@ -1,6 +1,6 @@
 # Vilsa read path
 
-BENCHES := pattern access wake sleep offset aggressor power_block
+BENCHES := pattern access wake sleep offset aggressor power_block mode_change
 
 .PHONY: all tools packages rtl decks tt test signoff clean
 
