@@ -8,6 +8,8 @@ In `control`, the latch outputs a5 to a0, col3 to col0 and we have the same name
 
 RDY waits for VDDP and for the replica bitline, but not for the bitlines or the inner nodes of the sense amplifier. After a long sleep at ss, CLK rose with the bitlines at 1.38 V (85% of VDDP), the sense nodes at 0.79 V and both OUT and OUTB still high from the power-up. The first read was still correct, but its sense decision came 2.05 ns after CLK, against 1.77 ns after a short sleep and 1.11 ns at tt. The wake figure stays well inside 15 ns, so nothing is changed, but a marginal bitline split on the first read after a long sleep would show here first. Because both outputs can be high at the first edge, the testbench times the last rise of the output that wins, within the high phase.
 
+The wake testbench now prints the lower bitline at the first CLK edge as a percentage of VDDP (`bitline_at_clk_pct`, lowest over the three wakes). With the local wordlines it is 88.0% at ss, with the first read correct and the wake at 5.69 ns (`signoff sim` of the wake testbench at ss, 2026-12-25). A power-down raised in the middle of a write is the harder case for the first read, and the mode-change note covers it.
+
 ## Testbench traps
 
 - Each wake is its own transient, started by `alterparam` and `reset`. The `.ic` lines take parameters (`{vpark}`, `{vddc*d63}`), and the new values are applied at every reset, so one deck covers the long sleep, the short sleep and both data values.
