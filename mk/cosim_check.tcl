@@ -6,15 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
+source [file join [file dirname [info script]] common.tcl]
 set vvp build/rtl/offset_sequencer.vvp
 set deck tests/cases/sequencer_cosim_load.sp
 set folder build/cosim_check

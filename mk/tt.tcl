@@ -5,15 +5,7 @@
 # and so does a row whose figure was not measured. signoff's figure line is cut
 # short, so the summary takes every printed figure from the runs' logs.
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
+source [file join [file dirname [info script]] common.tcl]
 set benches $argv
 if {$benches eq ""} {
     puts stderr "usage: tclsh mk/tt.tcl BENCH ..."

@@ -1,0 +1,11 @@
+# Shared by the make scripts: file text and the project root
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
