@@ -33,8 +33,8 @@ Plan review
    * - 4
      - Read energy was priced low (control nets, latch node, full replica swing, load columns never read, timing line on 64 drivers).
      - risks energy
-     - Energy is budgeted net by net, each load column has a real cell on row 63, the replica bitline is quarter height and turns its own wordline off, the timing enters through 8 NAND inputs a line. The first cut still reads 1.59 pJ at tt.
-     - access bench (energy by supply), row energy (pending)
+     - Energy is budgeted net by net, each load column has a real cell on row 63, the replica bitline is quarter height and turns its own wordline off, the timing enters through 8 NAND inputs a line. The first cut still read 1.59 pJ at tt, and the local wordlines of finding 17 bring it to 0.93 pJ.
+     - access bench (energy by supply), row energy
    * - 5
      - The wordline had no load for the other 31 cells of the row.
      - false access and energy figures
@@ -58,8 +58,8 @@ Plan review
    * - 9
      - At 125 C the access leakage flows through the selected string path and moves the pulled bitline by millivolts.
      - minor
-     - No row runs test mode hot. The block bench measures the string and switch part (under 0.1 mV at ff), and the crossing runs are to measure the offset bench hot.
-     - injector block bench at ff; crossing runs (pending)
+     - No row runs test mode hot. The crossing runs measured the offset bench at ff, sf and three hot crossings, with every cell storing 0 and then 1. The column leaks about 10 nA at ff, 1.98 V, 125 C, the swept offset moved by less than one 0.125 mV step, and the sequencer's error stayed at 1.375 mV or less (crossings design note).
+     - ``make crossings``, recorded in the crossings design note
    * - 10
      - The res_high_po step moves -15% to +14% over the resistor corners, and the contact head has no temperature coefficient.
      - minor
