@@ -72,10 +72,9 @@ XSP4 STOP_B SAE sp VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.11 pd
 * SAE = not lb and READ. In a write the latch would set one inner node to 0 V
 * while the PMOS mux holds the data line near 0.85 V, and that node then
 * recovers only slowly through the isolation device, so a read right after the
-* write or after a wake started from it could decide wrong. Q holds the last
-* read through a write. SAE drives the latch tail and both isolation gates,
-* about 10 fF with wire.
-XD3P SAE lb sae_p VDDP sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.41 as=0.81 pd=3.27 ps=6.54 $ stacked pair, 3 um each keeps the SAE rise of the single 2 um device
+* write or after a wake started from it could decide wrong. SAE drives the
+* latch tail and both isolation gates, about 10 fF with wire.
+XD3P SAE lb sae_p VDDP sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.41 as=0.81 pd=3.27 ps=6.54 $ stacked pair of 3 um, SAE about 25 ps later at ss than from one 2 um device
 XD3Q sae_p read_b VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.41 pd=6.54 ps=3.27
 XD3N SAE lb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XD3R SAE read_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38 $ holds SAE low, static

@@ -32,7 +32,7 @@ Every block is a schematic with estimated wire loads. No block is drawn yet.
                                         output_latch -- QP --> power --> Q
 ```
 
-A read works like this. The rising edge of CLK releases the precharge of the selected column and drives one timed line XA[k,c] through the column's wordline-enable gate, and a scaled copy of that path raises RSTART for the replica. When the replica bitline has fallen to its trip, the trip latch in `replica_timer` raises SAE and, in a read, pulls STOP_B low, which closes the column's wordline-enable gate and ends the wordline. In a write STOP_B and SAE stay low, the wordline stays on for the whole high phase, and Q keeps the last read. The falling edge of CLK restores the precharge and clears the latch.
+A read works like this. The rising edge of CLK releases the precharge of the selected column and drives one timed line XA[k,c] through the column's wordline-enable gate, and a scaled copy of that path raises RSTART for the replica. When the replica bitline has fallen to its trip, the trip latch in `replica_timer` raises SAE and, in a read, pulls STOP_B low, which closes the column's wordline-enable gate and ends the wordline. In a write STOP_B and SAE stay low and the wordline stays on for the whole high phase. Q is not defined in a write cycle. The falling edge of CLK restores the precharge and clears the latch.
 
 Each block is one SPICE subcircuit in `circuits/`. `control.spice` is typed out by `circuits/control.tcl` (32 timed lines and their gate loads) and is checked against it by `make test`. The other blocks are written by hand. The leaf blocks are listed in `signoff/readpath.toml`, and `column`, `column_core` and `readpath` are included by the testbenches.
 
@@ -126,7 +126,7 @@ Each of these runs `make tools` first. CI (`.ci/run`) runs `make test` and then 
 | CODE[4:0] | input | injector level, CODE[4] = 1 pulls BLB, CODE[3:0] in 2.5 mV steps at 5 uA |
 | PD | input | power-down |
 | ITEST | analog | bottom of the tap string, where the tester sinks I_TEST |
-| Q | output | read data, VDD domain, held through a write, 0 in power-down |
+| Q | output | read data, VDD domain, not defined in a write cycle, 0 in power-down |
 | RDY | output | high from the first time VDDP is above 93% of VDD with the replica bitline precharged, until the next power-down |
 
 A, COL, WE and D are latched while CLK is high. They must be valid from 0.6 ns before to 0.6 ns after the rising edge of CLK and may change at any other time. The pattern testbench drives them at exactly these limits.

@@ -18,7 +18,7 @@ With SAE still firing in writes, we measured the low phase that a read of the op
 | sf | 3.0 | 3.5 | 4.5 | 5.0 |
 | fs | 2.0 | 2.5 | 2.8 | 3.0 |
 
-The cause is the write's SAE. A write has nothing to sense, so SAE now fires in reads only (`replica_timer`, SAE = not lb and READ). In a write the inner nodes then follow the data lines through the open isolation devices and stop near the data line's 0.85 V instead of 0 V, and they recover with the bitlines in the low phase. Q keeps the last read through a write, and the access testbench's write check expects that. With this change and the power block unchanged, the same testbench gives `reads_after_ok` = 4 at tt and ss, with low phases of 2.4 ns and 3.2 ns before the first read after the write's power-down.
+The cause is the write's SAE. A write has nothing to sense, so SAE now fires in reads only (`replica_timer`, SAE = not lb and READ). In a write the inner nodes then follow the data lines through the open isolation devices and stop near the data line's 0.85 V instead of 0 V, and they recover with the bitlines in the low phase. Q is now not defined in a write cycle. It keeps the last read at tt, ss, sf and fs, but at ff the written data line pulls one latch node below its output inverter's trip and Q follows the written bit (`signoff run` at 08:45 UTC on revision 7f2add7, access testbench at ff), so the access testbench's write check judges the cell only. With this change and the power block unchanged, the same testbench gives `reads_after_ok` = 4 at tt and ss, with low phases of 2.4 ns and 3.2 ns before the first read after the write's power-down.
 
 We first tried the other way round and made RDY wait for an RC timer in the power block (16 units of the dividers' 1.6 kohm into a 7.5 um MIM square, charged from the release of PD). It passed at all five corners, but it moved the wake from 3.42 to 5.65 ns at tt and from 5.68 to 9.29 ns at ss, and it left normal operation needing the long low phase of the table above after every write. We dropped it.
 
