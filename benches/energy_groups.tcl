@@ -37,7 +37,7 @@ set groups {
     {rbl        "replica timer: bitline precharge and cells"
         {{replica_timer XPR*} {replica_timer XR*}}}
     {detector   "replica timer: detector, trip latch, SAE driver"
-        {{replica_timer XD[0-9]*} {replica_timer XL[NP]*}}}
+        {{replica_timer XD[0-9]*} {replica_timer XL[NP]*} {replica_timer XIR*}}}
     {stop       "replica timer: wordline stop (STOP_B)"
         {{replica_timer XS[NP]*}}}
     {flag       "replica timer: precharged flag"

@@ -38,48 +38,61 @@ Each block is one SPICE subcircuit in `circuits/`. `control.spice` is typed out 
 
 ## Results
 
-Figures on the schematic with estimated wire loads, from the CI run named below. The limits are the specification's. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.98 V -40 C.
+Figures on the schematic with estimated wire loads, from `signoff run signoff/readpath.toml -j 8` in the working checkout at revision 7f2add7 (started 08:45 UTC on 2026-12-25, spec checks 912 s, planted fault 247 s, verdict SIGNOFF OPEN). The limits are the specification's, and "own row" marks a row of the project's configuration. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.98 V -40 C. An empty cell means that the row or bench does not run at that corner.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| pattern.bits_ok (function, function_tt) | at least 32 | 32 | 32 | 32 | 32 | 32 |
+| pattern.bits_ok (function, function_tt, own row inputs_at_window_limits at tt) | at least 32 | 32 | 32 | 32 | 32 | 32 |
 | pattern.column_writes_ok (own row column_writes) | at least 10 | 10 | 10 | 10 | 10 | 10 |
-| access.access_ns, slower Q edge | at most 4.0 ns (stretch 2.5) | 1.146 | 1.754 | 0.883 | 1.377 | 0.935 |
-| access.access_fall_ns | printed | 1.126 | 1.712 | 0.869 | 1.355 | 0.918 |
+| access.access_ns, slower Q edge | at most 4.0 ns (stretch 2.5) | 1.157 | 1.773 | 0.889 | 1.388 | 0.942 |
+| access.access_fall_ns | printed | 1.136 | 1.733 | 0.876 | 1.365 | 0.924 |
 | access.read_ok (own row access_reads) | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | access.offset_read_ok, reads against 40 mV (own row offset_read) | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| access.sae_ns | printed | 0.766 | 1.205 | 0.576 | 0.896 | 0.640 |
-| access.split_mv, data lines at SAE | printed | 123 | 135 | 105 | 107 | 133 |
-| access.split_inner_mv, latch nodes at isolation off | printed | 49 | 48 | 48 | 40 | 62 |
-| access.trip_to_wl_fall_ns | printed | 0.432 | 0.647 | 0.338 | 0.515 | 0.357 |
-| access.energy_pj | at most 1.0 pJ at tt | 0.930 | 0.730 | 1.432 | 0.778 | 1.113 |
-| access.energy_change_pj, read that changes group and column | printed | 1.700 | 1.295 | 2.463 | 1.413 | 2.043 |
-| access.energy_write_pj | printed | 1.109 | 0.861 | 1.653 | 0.907 | 1.355 |
-| offset.offset_mv, sigma of 30 samples at tt | at most 10 mV (stretch 6) | 4.77 | | | | |
-| offset.seq_error_mv, worst of 30 samples at tt | at most 3 mV | 1.375 | | | | |
-| wake.wake_ns | at most 15 ns | 3.42 | 5.68 | 3.89 | 4.44 | 2.66 |
-| wake.vddp_at_clk_pct (own row) | at least 90% | 99.2 | 99.0 | 98.8 | 99.5 | 99.2 |
-| sleep.ipd_ua at ff | at most 2 uA | | | 0.0216 | | |
-| aggressor.shift_guarded_mv at tt | at most 5 mV | 0 (one bisection step) | | | | |
-| aggressor.shift_unguarded_mv at tt | printed | 0 (one bisection step) | | | | |
+| access.sae_ns | printed | 0.780 | 1.231 | 0.586 | 0.913 | 0.651 |
+| access.split_mv, data lines at SAE | printed | 139 | 159 | 118 | 123 | 148 |
+| access.split_inner_mv, latch nodes at isolation off | printed | 59 | 54 | 60 | 47 | 74 |
+| access.trip_to_wl_fall_ns | printed | 0.433 | 0.647 | 0.339 | 0.516 | 0.357 |
+| access.energy_pj | at most 1.0 pJ at tt | 0.934 | 0.734 | 1.436 | 0.780 | 1.116 |
+| access.energy_change_pj, read that changes group and column | printed | 1.703 | 1.299 | 2.468 | 1.415 | 2.046 |
+| access.energy_write_pj | printed | 1.074 | 0.743 | 1.925 | 0.875 | 1.399 |
+| offset.offset_mv, sigma of 30 samples | at most 10 mV (stretch 6) | 4.73 | | | | |
+| offset.seq_error_mv, worst of 30 samples | at most 3 mV | 1.375 | | | | |
+| offset.droop_mv_1 to _5, all strobes of 30 samples | printed | 1.84 to 3.07 | | | | |
+| offset.droop_error_mv_1 to _5, largest magnitude | printed | 0.088 | | | | |
+| wake.wake_ns | at most 15 ns | 3.46 | 5.69 | 3.89 | 4.45 | 2.68 |
+| wake.vddp_at_clk_pct (own row wake_vddp_at_clk) | at least 90% | 99.3 | 99.0 | 98.8 | 99.5 | 99.2 |
+| wake.bitline_at_clk_pct | printed | 88.0 | 88.0 | 95.9 | 91.4 | 85.7 |
+| wake.rdy_drops (own row rdy_held) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| sleep.ipd_ua | at most 2 uA at ff | | | 0.0215 | | |
+| power_block.trip_pct (own row detector_trip) | at least 90% | 92.96 | 93.01 | 93.33 | 93.19 | 92.89 |
+| power_block.vddp_at_rdy_pct (own row detector_parked_wake) | at least 90% | 98.5 | 98.2 | 97.2 | 98.2 | 98.8 |
+| power_block.rdy_drops (own row power_rdy_held) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| mode_change.cells_kept (own row mode_change_cells) | at least 18 | 18 | 18 | | | |
+| mode_change.pd_outputs_low (own row mode_change_isolation) | at least 3 | 3 | 3 | | | |
+| mode_change.reads_after_ok (own row mode_change_reads) | at least 4 | 4 | 4 | | | |
+| mode_change.events_in_window (own row mode_change_events) | at least 4 | 4 | 4 | | | |
+| aggressor.shift_guarded_mv | at most 5 mV at tt | 1 (bench to be rebuilt) | | | | |
+| aggressor.shift_unguarded_mv | printed | 0 (bench to be rebuilt) | | | | |
 | model.access_error_pct | at most 10% | not built | | | | |
 | sequencer and flow rows | | not built | | | | |
 
-The run is `.ci/run` in a clean clone of revision bb43164 at 05:24 UTC on 2026-12-25, with an empty HOME. Every row of the specification that has a testbench is met at every corner it runs at. The aggressor figures are one bisection step of a bench whose substrate network cannot show the aggressor, as the review of the first cut found, and they are to be rebuilt on the drawn core.
+Every row of the specification that has a testbench is met at every corner it runs at. The offset rows run at tt only, where the nominal I_TEST is right. The aggressor figures come from a bench whose substrate network cannot show the aggressor (design review, finding 18), and they are to be rebuilt on the drawn core. After this run the access testbench's write check was changed to judge the written cell only, because Q is not defined in a write cycle (mode-change note). It printed write_ok = 1 at every corner but ff, where Q followed the written bit.
 
-The read energy splits by supply group as follows (`make energy` at tt on revision bb43164, clean tree). The energy design note compares it with the first cut and the plan's budget.
+The crossings of the supply, temperature and passive corners (`make crossings`) are recorded, with their figures, in the crossings design note. Every row holds there too.
+
+The read energy splits by supply group as follows (`make energy` at tt on revision 92116a2 with the README and the group list of `benches/energy_groups.tcl` uncommitted, 09:07 UTC). The energy design note compares the groups with the first cut and the plan's budget.
 
 | Group | Energy (pJ) |
 |---|---|
 | bitline restore of column 0 | 0.183 |
 | wordline enable, timed lines and their gate loads | 0.158 |
-| replica: start, wordline, bitline, detector, SAE and STOP_B | 0.349 |
+| replica: start, wordline, bitline, detector, SAE and STOP_B | 0.356 |
 | wordline drivers and wordline rows | 0.092 |
-| mux, sense amplifier, injector | 0.067 |
+| mux, sense amplifier, injector | 0.065 |
 | decode, precharge drivers, write and select | 0.046 |
-| output latch and power block | 0.036 |
+| output latch and power block | 0.035 |
 | input latches (no input changes in this cycle) | 0.000 |
-| Total | 0.930 |
+| Total | 0.934 |
 
 ## Commands
 
@@ -97,7 +110,7 @@ Run the project's tests, in about 10 seconds:
 
 They cover the generated netlists against their generators, the pattern deck's input windows and checks, and the sequencer's build and lint. The access testbench's read checks (`benches/access_reads.inc`) run in plain ngspice on synthetic CLK and Q waveforms in `tests/cases/`, with a rise slower than the fall, a fall slower than the rise, a Q that never rises, one that never falls and one that is high before the first read. The same cases are run on a copy of the include with the planted bug `tests/faults/swapped_read_samples.patch` applied, and must then fail. The power block testbench runs at tt through `signoff sim` (about 8 seconds), and its figures are compared with answers known from the design, such as the detector's trip at 13/14 of VDD and no fall of RDY during a read.
 
-Run every testbench of the read path at the typical corner, in 11 to 13 minutes:
+Run every testbench of the read path at the typical corner, in about 13 to 15 minutes:
 
     make tt
 
@@ -106,6 +119,10 @@ Each testbench is reported as it starts and ends, with its wall time and its row
 Split the read energy of the access testbench by supply group into `build/energy/groups.txt`, in about 2 minutes:
 
     make energy
+
+Run the shortest testbenches once at the crossings of the supply, temperature and passive corners (`crossings/crossings.toml`, outside CI), three at a time, with every figure in `build/crossings/summary.txt`, in about 12 minutes:
+
+    make crossings
 
 Each of these runs `make tools` first. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
@@ -133,22 +150,25 @@ A, COL, WE and D are latched while CLK is high. They must be valid from 0.6 ns b
 
 ## Testbench CPU time
 
-Wall time of one run inside the CI run above, with eight runs sharing the eight cores (and, for about two minutes of it, one more simulation on the machine).
+Wall time of one run inside the `signoff run` of the results above, with eight runs sharing the eight cores.
 
-| Testbench | Simulated | In the CI run (s) | CI budget |
+| Testbench | Simulated | In that run (s) | CI budget |
 |---|---|---|---|
-| pattern | 613 ns, 74 cycles | 307 to 420 a corner | 4 min a corner |
-| access | 76 ns, 7 cycles and the body-effect servo | 105 to 158 a corner | 1 min a corner |
-| wake | three wakes of about 24 ns | 42 to 64 a corner | 1 min a corner |
-| sleep | operating point and 2 us (ff) | 12 | 2 min |
-| offset | nine sweep reads and one sequencer search, 420 ns | 114 to 167 a sample | 2 min a sample |
-| aggressor | eight bisection transients | 310 | 5 min |
-| power_block | power block alone, four transients | 9 to 10 a corner | |
+| pattern | 613 ns, 74 cycles | 253 to 302 a corner | 4 min a corner |
+| access | 76 ns, 7 cycles and the body-effect servo | 93 to 127 a corner | 1 min a corner |
+| wake | three wakes of about 24 ns | 33 to 39 a corner | 1 min a corner |
+| sleep | operating point and 2 us (ff) | 10 | 2 min |
+| offset | nine sweep reads and one sequencer search, 420 ns | 95 to 141 a sample | 2 min a sample |
+| aggressor | eight bisection transients | 211 | 5 min |
+| power_block | power block alone, four transients | 7 to 10 a corner | |
+| mode_change | one 84 ns transient, three power-downs and a test-mode strobe | 110 to 111 a corner (tt, ss) | 2 min a corner |
 
-Three testbenches are over their share. The pattern testbench, which now also writes with column 1 selected between the passes, takes up to 75% more. The access testbench, which times both Q edges, reads against the applied offset and measures the change and write cycles, takes up to 2.6 times its minute. The slowest offset samples take up to 40% more. The whole CI run took 24 minutes on 8 cores (spec rows 1178 s, planted fault 250 s), inside the 30 minute aim.
+Three testbenches are over their share. The pattern testbench, which also writes with column 1 selected between the passes, takes up to 26% more. The access testbench, which times both Q edges, reads against the applied offset and measures the change and write cycles, takes up to 2.1 times its minute. The slowest offset samples take up to 18% more. The whole run took 19 minutes on 8 cores (spec checks 912 s, planted fault 247 s), inside the 30 minute aim.
 
 ## Open items
 
 The project also keeps two block testbenches that no row uses: `injector_block` (tap string and injector, settled levels and settling after a kick) and `body_step` (the body-effect prediction that the aggressor and access testbenches also compute). They run by hand with a scratch configuration that lists `tap_string` and `injector`.
 
-`signoff/pending` lists every row that is not met and every part that is not built: the real-number model, the sequencer's own bench and flow, the drawn and extracted core, three of the four planted faults, the crossing runs and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
+Q is not defined in a write cycle. The sense amplifier is enabled in reads only, but at ff the written data line pulls one latch node below its output inverter's trip and Q follows the written bit. The read path has no figure for the shortest CLK low phase yet. Every testbench uses 4 ns, and a datasheet will state the minimum after a write at each corner.
+
+`signoff/pending` lists every row that is not met and every part that is not built: the real-number model, the sequencer's own bench and flow, the drawn and extracted core, three of the four planted faults and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.

@@ -2,6 +2,8 @@
 
 The access testbench reads 0.930 pJ at tt for one whole read cycle from VDD and VDDC (row 63 after row 62, same group and column), against the specification's 1 pJ. The table below splits that read by supply group. It comes from `make energy` at revision bb43164 with a clean tree (05:24 UTC on 2026-12-25). The script copies the access testbench and the circuits under `build/energy/`, gives each group of instances its own 0 V source on its rail, and integrates each source over the same 28 to 36 ns window. The groups add up to the testbench's own figure. A net's charge is booked to the group that drives it.
 
+Since SAE fires in reads only (mode-change note), its driver has a stacked pull-up and an inverter of READ. `make energy` at 09:07 UTC on revision 92116a2 then gives 0.934 pJ, with the detector, trip latch and SAE driver group at 0.106 pJ against 0.100 and the sense amplifier's group at 0.065 against 0.067. The table keeps the earlier run.
+
 | Group | First cut (pJ) | Now (pJ) | Plan budget (pJ) |
 |---|---|---|---|
 | bitline restore (column core precharge, data lines) | 0.60 | 0.183 | 0.12 |
