@@ -18,8 +18,7 @@ proc fail {message} {
     exit 1
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
+source [file join [file dirname [file dirname [file normalize [info script]]]] mk common.tcl]
 
 foreach tool {signoff ngspice tclsh} {
     if {[auto_execok $tool] eq ""} {fail "$tool is not on the PATH"}
@@ -133,8 +132,7 @@ foreach job $jobs {
 
     set count 0
     foreach path $logs {
-        set channel [open $path r]
-        foreach line [split [read $channel] "\n"] {
+        foreach line [split [read_text $path] "\n"] {
             if {[regexp "^\\s*(\[A-Za-z_\]\[A-Za-z0-9_\]*)\\s*=\\s*(\\S+)" $line -> name value]} {
                 if {![regexp "^$number\$" $value]} {
                     lappend problems "$name printed as $value"
@@ -143,7 +141,6 @@ foreach job $jobs {
                 incr count
             }
         }
-        close $channel
     }
     if {$count == 0} {lappend problems "no figure"}
 

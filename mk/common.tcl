@@ -1,6 +1,7 @@
-# Shared by the make scripts: file text and the project root
+# Shared by the project's Tcl scripts: file text and the project root
 
 proc read_text {path} {
+    if {![file isfile $path]} {error "no file $path"}
     set channel [open $path]
     set text [read $channel]
     close $channel

@@ -16,6 +16,7 @@ set log [open build/tt_log.txt w]
 set summary [open build/tt_summary.txt w]
 set begin [clock seconds]
 set broken [list]
+set all_rows [list]
 
 foreach bench $benches {
     set start [clock seconds]
@@ -38,6 +39,7 @@ foreach bench $benches {
     }
     set rows [regexp -all -inline -line {^row .*$} $printed]
     foreach row $rows {puts $summary $row}
+    lappend all_rows {*}$rows
 
     if {![regexp -line "^$bench tt: \[A-Za-z_\]\\w*=" $printed] || $figures == 0} {
         lappend broken $bench
@@ -47,18 +49,15 @@ foreach bench $benches {
     foreach row $rows {puts "  $row"}
 }
 close $log
-close $summary
 
 # count of rows
-set text [read_text build/tt_summary.txt]
 foreach {key state} {met met missed missed open measured unmeasured "not measured"} {
-    set count($key) [regexp -all -line "^row \[^,\]+, ${state}( on the schematic)?:" $text]
+    set count($key) [llength [lsearch -all -regexp $all_rows "^row \[^,\]+, ${state}( on the schematic)?:"]]
 }
 set result "tt rows: $count(met) met, $count(missed) missed, $count(open) with no limit,\
     $count(unmeasured) not measured ([expr {[clock seconds] - $begin}] s)"
 if {[llength $broken]} {append result ", failed runs: [join $broken]"}
 puts $result
-set summary [open build/tt_summary.txt a]
 puts $summary $result
 close $summary
 exit [expr {[llength $broken] > 0 || $count(unmeasured) > 0}]

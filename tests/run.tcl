@@ -45,8 +45,7 @@ proc address_at {deck time} {
     return $row
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
+source [file join [file dirname [file dirname [file normalize [info script]]]] mk common.tcl]
 set generated [exec tclsh benches/pattern.tcl]
 
 # committed file against a fresh run of its generator
@@ -207,14 +206,6 @@ check "sequencer lints clean in Verilator" {
 # simulation helpers
 proc require {command} {
     if {[auto_execok $command] eq ""} {error "$command is not on the PATH"}
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {error "no file $path"}
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # figures printed as "name = value", by echo or by meas
