@@ -171,4 +171,4 @@ The project also keeps two block testbenches that no row uses: `injector_block` 
 
 Q is not defined in a write cycle. The sense amplifier is enabled in reads only, but at ff the written data line pulls one latch node below its output inverter's trip and Q follows the written bit. The read path has no figure for the shortest CLK low phase yet. Every testbench uses 4 ns, and a datasheet will state the minimum after a write at each corner.
 
-`signoff/pending` lists every row that is not met and every part that is not built: the real-number model, the sequencer's own bench and flow, the drawn and extracted core, three of the four planted faults and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
+`signoff/pending` lists every row that is not met and every part that is not built: the real-number model, the sequencer's own bench and flow, the drawn and extracted core, the substrate network from the drawing with the aggressor bench on it, three of the four planted faults and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
