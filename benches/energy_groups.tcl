@@ -31,7 +31,7 @@ set groups {
     {restore    "column core: bitline precharge"
         {{column_core XP[0-9]*}}}
     {core       "column core: mux, sense amplifier, injector, taps"
-        {{column_core *}}}
+        {{column_core *} {readpath XDEC*}}}
     {rwl        "replica timer: wordline driver"
         {{replica_timer XP[ABW]} {replica_timer XN[ABW]}}}
     {rbl        "replica timer: bitline precharge and cells"

@@ -23,11 +23,13 @@ Rcode0 code0_source code0 1k
 Renable enable_source inj_en 1k
 
 * Device under test
-Xstring vddp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 itest 0 tap_string
-Xreference vddp r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 rend 0 tap_string
-Xinjector t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 bl blb
-+ code4 code3 code2 code1 code0 inj_en vddp 0 injector
+Xstring vddp t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 itest 0 tap_string
+Xreference vddp r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 rend 0 tap_string
+Xdecode code4 code3 code2 code1 code0 inj_en
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 pull_bl_b pull_blb_b vddp 0 injector_decode
+Xinjector t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 bl blb
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 pull_bl_b pull_blb_b vddp injector
 
 * Bitline loads
 Cbl bl 0 110f
@@ -48,7 +50,7 @@ Roff_blb blb off_level {roff}
 
 .control
 set num_threads=1
-save v(bl) v(blb) v(off_level) v(t0) v(t1) v(t15)
+save v(bl) v(blb) v(off_level) v(vddp) v(t1) v(t15)
 
 * Settled level and kick recovery per code
 foreach code 15 1 0 -1 -15
@@ -79,7 +81,10 @@ foreach code 15 1 0 -1 -15
   let difference = v(bl) - v(blb)
   meas tran settled find difference at=9.9n
   set tap = "t$&mag"
-  let step = v(t0) - v($tap)
+  if mag eq 0
+    set tap = "vddp"
+  end
+  let step = v(vddp) - v($tap)
   meas tran tap_drop find step at=9.9n
   meas tran before find pulled at=9.9n
   meas tran final find pulled at=70n

@@ -27,11 +27,6 @@ XONA OUT snb VSS VSUB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.
 XOPB OUTB sn VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.22 ps=2.22 $ matches XOPA
 XONB OUTB sn VSS VSUB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ matches XONA
 
-Cwsn sn VSS 2f
-Cwsnb snb VSS 2f
-Cwtail tail VSS 1f
-Cwout OUT VSS 1f
-Cwoutb OUTB VSS 1f
 * switched per read: SAE gates 4 fF, the falling inner node and the data line
 * behind it about 8 fF, tail 3 fF, one of OUT and OUTB 6 fF
 .ends
