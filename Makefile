@@ -4,10 +4,10 @@ BENCHES := pattern access wake sleep offset aggressor power_block mode_change
 
 .PHONY: all tools packages rtl decks tt test signoff clean
 
-all: tools rtl decks
+all: tools rtl decks layout
 
 # Debian packages for any tool the machine lacks
-TOOLS := tclsh:tcl patch:patch iverilog:iverilog verilator:verilator yosys:yosys ngspice:ngspice
+TOOLS := tclsh:tcl patch:patch iverilog:iverilog verilator:verilator yosys:yosys ngspice:ngspice magic:magic
 
 # The packages give commands only. cosim-check (mk/rtl.mk) then proves that
 # ngspice can run the sequencer through its Icarus shim.
@@ -24,6 +24,7 @@ packages:
 
 include mk/rtl.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 # generated netlists
 decks: benches/pattern.sp circuits/control.spice

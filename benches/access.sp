@@ -1,6 +1,5 @@
 Vilsa access bench: both Q edges, energy by kind of cycle, read against an applied offset
 .include circuits/column.spice
-.include circuits/column_core.spice
 .include circuits/readpath.spice
 
 .param offset_target=40m body_step=20m

@@ -1,6 +1,5 @@
 Vilsa mode-change bench: power-down in a read and in a write, test mode entered in a read
 .include circuits/column.spice
-.include circuits/column_core.spice
 .include circuits/readpath.spice
 
 * supplies

@@ -1,6 +1,5 @@
 Vilsa offset bench: bitline sweep and co-simulated sequencer search in one transient
 .include circuits/column.spice
-.include circuits/column_core.spice
 .include circuits/readpath.spice
 .include benches/sequencer_cosim.spice
 

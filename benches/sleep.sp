@@ -1,6 +1,5 @@
 Vilsa sleep bench: periphery current in power-down with VDDP parked
 .include circuits/column.spice
-.include circuits/column_core.spice
 .include circuits/readpath.spice
 
 * VDDP start, set to the operating point before the transient

@@ -1,6 +1,5 @@
 Vilsa wake bench: power-down release to the first correct read, three wakes
 .include circuits/column.spice
-.include circuits/column_core.spice
 .include circuits/readpath.spice
 
 * per-wake settings, changed by alterparam before each transient

@@ -1,4 +1,9 @@
 * Column core: precharge, 4:1 mux, sense amplifier, tap strings and injector switches
+.include precharge.spice
+.include column_mux.spice
+.include sense_amp.spice
+.include tap_string.spice
+.include injector.spice
 .subckt column_core BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_B3 PRE_B2 PRE_B1 PRE_B0 SEL_B3 SEL_B2 SEL_B1 SEL_B0
 + SAE OUT OUTB SELECT15_B SELECT14_B SELECT13_B SELECT12_B SELECT11_B SELECT10_B SELECT9_B SELECT8_B
 + SELECT7_B SELECT6_B SELECT5_B SELECT4_B SELECT3_B SELECT2_B SELECT1_B SELECT0_B

@@ -76,8 +76,12 @@ proc draw::device {generator name x y parameters} {
     return [draw::selected_box]
 }
 
-# box in microns, rounded to the 5 nm grid
+# box in microns, rounded to the 5 nm grid, whatever the display units
 proc draw::selected_box {} {
+    set saved [units]
+    units internal
+    set values [box values]
+    units {*}$saved
     set scale [cif scale out]
-    lmap value [box values] {expr {round($value*$scale*200.0)/200.0}}
+    lmap value $values {expr {round($value*$scale*200.0)/200.0}}
 }
