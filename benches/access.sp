@@ -112,7 +112,7 @@ Rsubb subb_source subb 1k
 
 .control
 save v(clk) v(q) v(vdd) v(vddc) i(vdd) i(vddc) v(x1.sae) v(x1.stop_b) v(x1.wl63)
-+ v(x1.xcore.dl) v(x1.xcore.dlb) v(x1.xcore.xsa.sn) v(x1.xcore.xsa.snb) v(x1.out) v(x1.outb)
++ v(x1.xcore.dl) v(x1.xcore.dlb) v(x1.xcore.xsa_sn) v(x1.xcore.xsa_snb) v(x1.out) v(x1.outb)
 + v(x1.xcol.xc48.q) v(suba) v(subb) v(gate_below) v(gate_above) v(body_below) v(body_above)
 tran 0.02n 76n
 
@@ -186,6 +186,8 @@ end
 * The isolation PMOS of the data line that stays high has its source near VDDP
 * and a threshold near 0.5 V, so it stops passing signal once SAE is 0.5 V below
 * the supply. The latch decides on the inner split at that moment.
+* The inner nodes carry their names in the extracted core (xsa_sn), where the
+* schematic would have xsa.sn.
 if sae63_ok gt 0
   let sae_ns = (tsae63 - tclk63) * 1e9
   meas tran dl find v(x1.xcore.dl) at=$&tsae63
@@ -195,8 +197,8 @@ if sae63_ok gt 0
   echo "split_mv = $&split_mv"
   if sae63_peak gt iso_off
     meas tran tiso63 when v(x1.sae)=$&iso_off rise=1 from=28n
-    meas tran sn find v(x1.xcore.xsa.sn) at=$&tiso63
-    meas tran snb find v(x1.xcore.xsa.snb) at=$&tiso63
+    meas tran sn find v(x1.xcore.xsa_sn) at=$&tiso63
+    meas tran snb find v(x1.xcore.xsa_snb) at=$&tiso63
     let split_inner_mv = (snb - sn) * 1000
     echo "split_inner_mv = $&split_inner_mv"
   end

@@ -9,7 +9,9 @@
 # its driver and not of its loads. STOP_B's gates in control are in the
 # replica's stop group, the cells' access gates are in the wordline drivers,
 # the column mux gates are in control (XLC and XSEL drive SEL_B), and the data
-# lines, restored through the mux, are in the bitline precharge. Gate-load
+# lines, restored through the mux, are in the bitline precharge. The drawn core
+# is taken from its extraction, where the precharge devices are found by their
+# PRE_B gates and the wiring capacitors to the rails go to the core group. Gate-load
 # devices stay with their driver, because their rail pins hand back the charge
 # that the driver puts on their gates.
 # The replica cells touch VDDC only through gate ties and an idle access
@@ -29,7 +31,7 @@ set groups {
     {wordline   "wordline drivers and rows"
         {{readpath XWD*}}}
     {restore    "column core: bitline precharge"
-        {{column_core XP[0-9]*}}}
+        {{column_core gate=pre_b*}}}
     {core       "column core: mux, sense amplifier, injector, taps"
         {{column_core *} {readpath XDEC*}}}
     {rwl        "replica timer: wordline driver"
@@ -125,14 +127,21 @@ proc row {width label value} {
     return [format "%-*s  $digits" $width $label $value]
 }
 
-proc member_of {subckt instance rail} {
+# A pattern gate=NET matches a kit MOS by its gate net, for the extracted
+# core, whose devices are numbered and carry no block names.
+proc member_of {subckt instance rail tokens} {
     global groups
     foreach group $groups {
         lassign $group key label members
         foreach member $members {
             lassign $member cell pattern only
-            if {$cell eq $subckt && [string match -nocase $pattern $instance]
-                    && ($only eq "" || $only eq $rail)} {
+            if {$cell ne $subckt || ($only ne "" && $only ne $rail)} continue
+            if {[regexp {^gate=(.*)$} $pattern -> gate]} {
+                if {[string match -nocase sky130_fd_pr__*fet* [lindex $tokens 5]]
+                        && [string match -nocase $gate [lindex $tokens 2]]} {
+                    return $key
+                }
+            } elseif {[string match -nocase $pattern $instance]} {
                 return $key
             }
         }
@@ -162,6 +171,16 @@ if {![regexp -line {^\s*deck\s*=\s*"([^"]*)"} $bench_block -> deck]} {fail "benc
 set spice_block ""
 regexp {\n(\[spice\]\n.*?)(\n\[|$)} $toml -> spice_block
 
+# drawn cells are simulated from their extraction, as signoff does
+set extracted {}
+foreach block [lrange [split [regsub -all {\n\[\[cell\]\]} "\n$toml" "\x01"] "\x01"] 1 end] {
+    regsub {\n\[.*$} $block {} block
+    if {[regexp -line {^\s*name\s*=\s*"([^"]*)"} $block -> cell] && [regexp -line {^\s*layout\s*=} $block]} {
+        if {[catch {exec signoff extract $config $cell 2>@1} message]} {fail "signoff extract $cell: $message"}
+        dict set extracted [string map [list "{cell}" $cell] $schematic] build/extracted/$cell.spice
+    }
+}
+
 # circuit files, library cells and the bench's includes
 set deck_lines [logical_lines [read_text $deck]]
 set sources {}
@@ -171,7 +190,7 @@ foreach line $deck_lines {
 }
 set subckts {}
 foreach path $sources {
-    set lines [logical_lines [read_text $path]]
+    set lines [logical_lines [read_text [expr {[dict exists $extracted $path] ? [dict get $extracted $path] : $path}]]]
     dict set files $path $lines
     set open ""
     for {set index 0} {$index < [llength $lines]} {incr index} {
@@ -258,7 +277,7 @@ while {[llength $queue]} {
             continue
         }
         foreach rail $touched {
-            set key [member_of $subckt $instance $rail]
+            set key [member_of $subckt $instance $rail $tokens]
             if {$key eq ""} {
                 lappend unassigned "$subckt.$instance ($rail)"
                 continue

@@ -5,7 +5,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {common sense_amp bitline_columns tap_injector} {
     source [file join $root layout $part.tcl]
 }
-set output [file join $root build layout column_core.gds]
+if {![info exists output]} {
+    set output [file join $root build layout column_core.gds]
+}
 
 namespace eval core {
     variable segments {}

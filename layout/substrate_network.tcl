@@ -122,6 +122,11 @@ foreach box $shapes(psubdiff) {
 if {[llength $ring] == 0} {
     error "no guard-ring tap outside the substrate-cut regions"
 }
+foreach {region name} $regions {
+    if {$region ni $group_taps} {
+        error "substrate-cut region $region ($name) holds no tap"
+    }
+}
 
 # NMOS outside the regions have their bodies on VSUB
 set vsub_devices {}
@@ -175,18 +180,22 @@ set x_lines [lines [expr {[lindex $fine 0]-$margin}] $logic_x2 [lindex $fine 0] 
 set y_lines [lines [expr {min([lindex $fine 1]-$margin, $logic_y1)}] [expr {max([lindex $fine 3]+$margin, $logic_y2)}] \
                    [lindex $fine 1] [lindex $fine 3] {}]
 
-# each node's share of the plane, half the spacing to either neighbour
-proc spans {lines} {
+# each node's share of the plane, from halfway to one neighbour to halfway to the next
+proc shares {lines} {
     set count [llength $lines]
+    set result {}
     for {set k 0} {$k < $count} {incr k} {
-        set low [lindex $lines [expr {max(0,$k-1)}]]
-        set high [lindex $lines [expr {min($count-1,$k+1)}]]
-        lappend result [expr {($high-$low)/2.0}]
+        set here [lindex $lines $k]
+        set low [expr {$k == 0 ? $here : ($here + [lindex $lines $k-1])/2.0}]
+        set high [expr {$k == $count-1 ? $here : ($here + [lindex $lines $k+1])/2.0}]
+        lappend result [list $low $high]
     }
     return $result
 }
-set x_spans [spans $x_lines]
-set y_spans [spans $y_lines]
+set x_shares [shares $x_lines]
+set y_shares [shares $y_lines]
+set x_spans [lmap share $x_shares {expr {[lindex $share 1] - [lindex $share 0]}}]
+set y_spans [lmap share $y_shares {expr {[lindex $share 1] - [lindex $share 0]}}]
 set columns [llength $x_lines]
 set rows [llength $y_lines]
 
@@ -333,22 +342,18 @@ foreach thickness $layers {
 # Contacts of a tap rectangle to the surface nodes it crosses
 # R = Rsh (h/2) / L: from the tap's edge to the far side of the node's share,
 # with L the tap's length inside the share and h the share across the tap.
-# select: empty (always there), ring (with ring = 1), or {drawn near}, the two
-# flags that give the contact with side = 0 and with side = 1
+# select: empty (always there), ring (with ring = 1), unguarded (with ring = 0),
+# or {drawn near}, the two flags that give the contact with side = 0 and side = 1
 proc contacts {name box net {select ""}} {
-    global x_lines y_lines x_spans y_spans columns rows well sheet
+    global x_shares y_shares x_spans y_spans columns rows well sheet
     lassign $box x1 y1 x2 y2
     set long_x [expr {($x2-$x1) >= ($y2-$y1)}]
     for {set j 0} {$j < $rows} {incr j} {
-        set y [lindex $y_lines $j]
-        set ylow [expr {$y - [lindex $y_spans $j]/2.0}]
-        set yhigh [expr {$y + [lindex $y_spans $j]/2.0}]
+        lassign [lindex $y_shares $j] ylow yhigh
         if {$y2 <= $ylow || $y1 >= $yhigh} continue
         for {set i 0} {$i < $columns} {incr i} {
             if {!$well($i,$j)} continue
-            set x [lindex $x_lines $i]
-            set xlow [expr {$x - [lindex $x_spans $i]/2.0}]
-            set xhigh [expr {$x + [lindex $x_spans $i]/2.0}]
+            lassign [lindex $x_shares $i] xlow xhigh
             if {$x2 <= $xlow || $x1 >= $xhigh} continue
             if {$long_x} {
                 set length [expr {min($x2,$xhigh) - max($x1,$xlow)}]
@@ -363,9 +368,13 @@ proc contacts {name box net {select ""}} {
             set ohms [value $ohms]
             if {$select eq "ring"} {
                 set ohms "{ring ? $ohms : 1e12}"
+            } elseif {$select eq "unguarded"} {
+                set ohms "{ring ? 1e12 : $ohms}"
             } elseif {$select ne ""} {
                 lassign $select drawn near
-                set ohms "{side ? [expr {$near ? $ohms : 1e12}] : [expr {$drawn ? $ohms : 1e12}]}"
+                set with_side [lindex [list 1e12 $ohms] $near]
+                set drawn_only [lindex [list 1e12 $ohms] $drawn]
+                set ohms "{side ? $with_side : $drawn_only}"
             }
             resistor ${name}_${i}_$j $net w_${i}_$j $ohms $note
         }
@@ -401,11 +410,13 @@ foreach {box region} $group_taps {
 
 # Other NMOS bodies
 emit ""
-emit "* Bodies of the NMOS outside the regions (tail, output inverters): their channel"
-emit "* area sits on the substrate, so VSUB meets the mesh there as a tap of the gate's size"
+emit "* Bodies of the NMOS outside the regions (tail, output inverters, dummies)"
+emit "* The extraction puts them all on VSUB. With the ring, VSUB is the ring's metal"
+emit "* and these bodies sit at its potential. Without it (ring = 0), VSUB is the"
+emit "* substrate under them, met through their gate area as through a tap."
 set k 0
 foreach box $vsub_devices {
-    contacts body$k $box VSUB
+    contacts body$k $box VSUB unguarded
     incr k
 }
 
@@ -429,13 +440,13 @@ emit "*   Taps: one tap cell every 14 um of each 2.72 um row, [value $logic_tap]
 emit "*   (Rsh ln(5/0.3) / 2 pi), to LOGIC_VSS, so a node holding n taps gets [value $logic_tap]/n."
 for {set j 0} {$j < $rows} {incr j} {
     for {set i 0} {$i < $columns} {incr i} {
-        set x [lindex $x_lines $i]
-        set y [lindex $y_lines $j]
-        if {![inside [list $x $y] $logic] || !$well($i,$j)} continue
-        set xlow [expr {max($x - [lindex $x_spans $i]/2.0, $logic_x1)}]
-        set xhigh [expr {min($x + [lindex $x_spans $i]/2.0, $logic_x2)}]
-        set ylow [expr {max($y - [lindex $y_spans $j]/2.0, $logic_y1)}]
-        set yhigh [expr {min($y + [lindex $y_spans $j]/2.0, $logic_y2)}]
+        lassign [lindex $x_shares $i] xlow xhigh
+        lassign [lindex $y_shares $j] ylow yhigh
+        set xlow [expr {max($xlow, $logic_x1)}]
+        set xhigh [expr {min($xhigh, $logic_x2)}]
+        set ylow [expr {max($ylow, $logic_y1)}]
+        set yhigh [expr {min($yhigh, $logic_y2)}]
+        if {$xhigh <= $xlow || $yhigh <= $ylow || !$well($i,$j)} continue
         set area [expr {($xhigh-$xlow)*($yhigh-$ylow)}]
         set taps [expr {$area/$tap_pitch}]
         incr count(capacitor)

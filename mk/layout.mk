@@ -5,7 +5,7 @@
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-layout: build/layout/column_core.gds
+layout: build/layout/column_core.gds build/layout/substrate_network.spice
 
 # Magic keeps going after a script error, so the GDS is removed first and its
 # absence afterwards fails the target.
@@ -15,9 +15,12 @@ build/layout/column_core.gds: $(LAYOUT_SOURCES)
 	$(MAGIC) layout/column_core.tcl < /dev/null > build/layout/column_core.log 2>&1
 	@test -f $@ || { cat build/layout/column_core.log; exit 1; }
 
-# benches/substrate_network.spice is committed; this target rewrites it from the drawing
-substrate: build/layout/column_core.gds
-	tclsh layout/substrate_network.tcl build/layout/column_core_flat.mag benches/substrate_network.spice
+build/layout/substrate_network.spice: build/layout/column_core.gds layout/substrate_network.tcl
+	tclsh layout/substrate_network.tcl build/layout/column_core_flat.mag $@
+
+# benches/substrate_network.spice is committed; this target renews it from the drawing
+substrate: build/layout/substrate_network.spice
+	cp $< benches/substrate_network.spice
 
 layout-plot: build/layout/column_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/column_core.gds doc/figures/column_core_layout.png

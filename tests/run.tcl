@@ -194,6 +194,62 @@ check "row count beyond the drawn rows is refused" {
     }
 }
 
+# Substrate network generator
+proc substrate_network {drawing} {
+    global root
+    set output [file join $root build test [file rootname [file tail $drawing]].spice]
+    file mkdir [file dirname $output]
+    exec tclsh layout/substrate_network.tcl $drawing $output
+    read_text $output
+}
+
+proc values_of {text pattern} {
+    set values {}
+    foreach {line value} [regexp -all -inline -line "^$pattern \\S+ \\S+ (\\S+)" $text] {
+        lappend values $value
+    }
+    return $values
+}
+
+# Four 2 um regions in a quad (A1 and B1 above B2 and A2), a ring round them,
+# one NMOS outside and an n-well, in tests/cases/substrate_quad.mag
+check "substrate network: logic block, C0 and taps of the quad case" {
+    set network [substrate_network tests/cases/substrate_quad.mag]
+    expect "logic box" [regexp -line {^\*   logic       32 -47 132 53,} $network] 1
+    # a quarter of 800 gates at 1.5 fF, and 100 um x 100 um of taps at 1700 ohm
+    # each, one every 14 um of 2.72 um rows
+    set c0 [tcl::mathop::+ {*}[values_of $network {C0_\d+_\d+}]]
+    if {abs($c0 - 300e-15) > 3e-15} {error "C0 adds up to $c0"}
+    set conductance 0
+    foreach ohms [values_of $network {Rtap_\d+_\d+}] {set conductance [expr {$conductance + 1.0/$ohms}]}
+    set taps [expr {10000/(14*2.72)}]
+    if {abs(1.0/$conductance - 1700/$taps) > 0.01*1700/$taps} {error "logic taps in parallel give [expr {1.0/$conductance}] ohm"}
+}
+check "substrate network: well sheet resistors follow Rsh dx / h" {
+    set network [substrate_network tests/cases/substrate_quad.mag]
+    set count 0
+    foreach {line ohms dx h} [regexp -all -inline -line {^Rw_\S+ \S+ \S+ (\S+) \$ d[xy] (\S+) h (\S+)$} $network] {
+        if {abs($ohms - 3816.0*$dx/$h) > 0.002*$ohms} {error "$line"}
+        incr count
+    }
+    if {$count < 100} {error "only $count well sheet resistors"}
+}
+check "substrate network: side-by-side pair takes the east regions for SUBA" {
+    set network [substrate_network tests/cases/substrate_quad.mag]
+    # tap 0 is in A1 (west), tap 1 in B1 (east)
+    expect "A1 to SUBA" [regexp -line {^Rgroup0_a_\S+ SUBA \S+ \{side \? 1e12 : [\d.]+\}} $network] 1
+    expect "A1 to SUBB" [regexp -line {^Rgroup0_b_\S+ SUBB \S+ \{side \? [\d.]+ : 1e12\}} $network] 1
+    expect "B1 to SUBA" [regexp -line {^Rgroup1_a_\S+ SUBA \S+ \{side \? [\d.]+ : 1e12\}} $network] 1
+    expect "ring" [regexp -line {^Rring0_\S+ VSUB \S+ \{ring \? [\d.]+ : 1e12\}} $network] 1
+    expect "NMOS body outside the regions" [regexp -line {^Rbody0_\S+ VSUB \S+ \{ring \? 1e12 : [\d.]+\}} $network] 1
+}
+check "substrate network refuses a region with no label" {
+    if {![catch {substrate_network tests/cases/substrate_unlabelled.mag} message]} {
+        error "generator accepted an unlabelled region"
+    }
+    if {![string match "*carries no SUBA or SUBB label*" $message]} {error $message}
+}
+
 # sequencer RTL builds and lints clean
 check "sequencer compiles in Icarus" {
     file mkdir build/rtl
