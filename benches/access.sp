@@ -57,22 +57,24 @@ Xflop low q 0 0 vflop vflop q_flop sky130_fd_sc_hd__dfxtp_1
 Vflop vflop 0 {vdd}
 
 * Body-effect prediction
-* Two copies of one latch NMOS half, each held at 20 uA and VDS = 0.9 V by a
-* high-gain loop on its gate, with the body body_step below and above the
-* source. Their gate difference over twice the step is gmb/gm. The 1 nF on each
-* drain outweighs the gain times the gate-drain capacitance.
-Ibelow 0 drain_below 20u
-Ebelow gate_below gate_bias drain_below drain_hold 1000
-Cbelow drain_below 0 1n
-Xbelow drain_below gate_below 0 body_below sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Vbelow body_below 0 {-body_step}
-Iabove 0 drain_above 20u
-Eabove gate_above gate_bias drain_above drain_hold 1000
-Cabove drain_above 0 1n
-Xabove drain_above gate_above 0 body_above sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Vabove body_above 0 {body_step}
-Vgate_bias gate_bias 0 0.6
-Vdrain_hold drain_hold 0 0.9
+* Copies of one latch NMOS half where regeneration starts: gate and drain at
+* the bitline level, source at the tail (0 V). The body body_step above and
+* below the source moves the drain current by gmb x 2 body_step, and a 1 mV
+* gate step by gm x 1 mV, which gives gmb/gm. The aggressor bench's known step
+* uses the same point.
+Vlevel level 0 {vdd - 0.1}
+Vlevel_up level_up 0 {vdd - 0.1 + 1m}
+Vbody_up body_up 0 {body_step}
+Vbody_down body_down 0 {-body_step}
+Vdrain_base drain_base 0 {vdd - 0.1}
+Vdrain_up drain_up 0 {vdd - 0.1}
+Vdrain_down drain_down 0 {vdd - 0.1}
+Vdrain_gate drain_gate 0 {vdd - 0.1}
+Xhalf_base drain_base level 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
+Xhalf_up drain_up level 0 body_up sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
+Xhalf_down drain_down level 0 body_down sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
+Xhalf_gate drain_gate level_up 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
+Bgmb body_ratio 0 v = (i(vdrain_up) - i(vdrain_down)) / {2*body_step} / max((i(vdrain_gate) - i(vdrain_base)) / 1m, 1e-9)
 
 * Offset bias
 * SUBA - SUBB = offset_target / (gmb/gm), half on each side, so the pair
@@ -81,8 +83,8 @@ Vdrain_hold drain_hold 0 0.9
 * negative for the row-63 read at 36 and positive for the row-62 read at 44.
 * It is zero for every other cycle and steps in low phases, after the read at 28.
 Vpolarity polarity 0 pwl(0 0 33.95n 0 34.05n -1 41.95n -1 42.05n 1 49.95n 1 50.05n 0)
-Bsuba suba_source 0 v = v(polarity) * {offset_target*body_step} / max(v(gate_below) - v(gate_above), 1m)
-Bsubb subb_source 0 v = -v(polarity) * {offset_target*body_step} / max(v(gate_below) - v(gate_above), 1m)
+Bsuba suba_source 0 v = v(polarity) * {offset_target/2} / max(v(body_ratio), 0.01)
+Bsubb subb_source 0 v = -v(polarity) * {offset_target/2} / max(v(body_ratio), 0.01)
 Rsuba suba_source suba 1k
 Rsubb subb_source subb 1k
 
@@ -113,7 +115,7 @@ Rsubb subb_source subb 1k
 .control
 save v(clk) v(q) v(vdd) v(vddc) i(vdd) i(vddc) v(x1.sae) v(x1.stop_b) v(x1.wl63)
 + v(x1.xcore.dl) v(x1.xcore.dlb) v(x1.xcore.xsa_sn) v(x1.xcore.xsa_snb) v(x1.out) v(x1.outb)
-+ v(x1.xcol.xc48.q) v(suba) v(subb) v(gate_below) v(gate_above) v(body_below) v(body_above)
++ v(x1.xcol.xc48.q) v(suba) v(subb) v(body_ratio)
 tran 0.02n 76n
 
 meas tran supply find v(vdd) at=1n
@@ -233,15 +235,11 @@ let offset_read_ok = offset63_ok * offset62_ok
 echo "offset_read_ok = $&offset_read_ok"
 
 * applied bias, positive when it opposes both reads, and the shift it predicts
-meas tran gate_low find v(gate_below) at=1n
-meas tran gate_high find v(gate_above) at=1n
-meas tran body_low find v(body_below) at=1n
-meas tran body_high find v(body_above) at=1n
+meas tran gmb_over_gm find v(body_ratio) at=1n
 meas tran suba36 find v(suba) at=36.5n
 meas tran subb36 find v(subb) at=36.5n
 meas tran suba44 find v(suba) at=44.5n
 meas tran subb44 find v(subb) at=44.5n
-let gmb_over_gm = (gate_low - gate_high) / (body_high - body_low)
 let offset_bias_mv = ((suba44 - subb44) - (suba36 - subb36)) / 2 * 1000
 let offset_shift_mv = offset_bias_mv * gmb_over_gm
 echo "gmb_over_gm = $&gmb_over_gm"

@@ -102,7 +102,8 @@ load column_core
 
 # Placement
 # The bitline columns sit under the array, the sense amplifier under their
-# data lines and the tap strings with their switches left of column 0.
+# data lines and the tap strings with their switches left of column 0, with
+# their bitline pins level with column 0's to keep those routes short.
 set gap 6.0
 set columns [core::place columns bitline_columns]
 lassign $columns columns_x1 columns_y1 columns_x2 columns_y2
@@ -114,7 +115,8 @@ set sense [core::shift sense [expr {$sx1 + $centre}] [expr {$columns_y1 - $gap -
 lassign $sense sense_x1 sense_y1 sense_x2 sense_y2
 
 lassign [core::place taps tap_injector] tx1 ty1 tx2 ty2
-set taps [core::shift taps [expr {$columns_x1 - $gap - ($tx2-$tx1)}] [expr {$columns_y2 - ($ty2-$ty1)}]]
+set level [expr {[lindex [core::pin columns BL0] 1] - [lindex [core::pin taps BL] 1]}]
+set taps [core::shift taps [expr {$columns_x1 - 3.0 - ($tx2-$tx1)}] [expr {$ty1 + $level}]]
 lassign $taps taps_x1 taps_y1 taps_x2 taps_y2
 
 # Data lines
@@ -125,9 +127,9 @@ core::route DL 0.4 [core::pin columns DL] [core::pin sense DL] [expr {$jog + 0.6
 core::route DLB 0.4 [core::pin columns DLB] [core::pin sense DLB] [expr {$jog - 0.6}]
 
 # Column 0 bitlines to the injector
-set above [expr {$columns_y2 + 2.0}]
+set above [expr {[lindex [core::pin columns BL0] 1] + 1.0}]
 core::route BL0 0.4 [core::pin taps BL] [core::pin columns BL0] [expr {$above + 1.2}]
-core::route BLB0 0.4 [core::pin taps BLB] [core::pin columns BLB0] [expr {$above}]
+core::route BLB0 0.4 [core::pin taps BLB] [core::pin columns BLB0] $above
 
 # VDDP trunk
 # It runs in the gap above the sense amplifier, below the data-line jogs, and

@@ -18,6 +18,10 @@ The reference bitline now takes the same tap of a second string, whose bottom en
 
 With INJ_EN low, each bitline held 0.3 V below VDDP leaks 30 nA into the injector through its two off crossbar switches at ff, 125 C (8 pA at tt, injector block bench with the reference string). With INJ_EN high, the same leakage moves the settled difference by up to 0.17 mV at code 15 against the tap voltage. Both are small next to the access-device leakage that the hot crossing runs measure. If they ever matter, the crossbar switches can take a longer L.
 
-## Metal strap model
+## Segment width
 
-TAP0 is the VDDP end of the string but is its own pin, so a 0.5 ohm m1 strap joins the two. ngspice ignores the `tref` parameter of the PDK's m1 resistor model and warns about it. The strap's temperature coefficient then refers to 27 C, which moves nothing that matters here.
+The segments were first sized with the kit's generic res_high_po model at w = 1.41 um, l = 0.965 um (about 494 ohm). Drawn at 1.41 um, Magic extracts them as `sky130_fd_pr__res_high_po_1p41`, whose contact end carries a voltage coefficient fitted about 1.4 V. With a few millivolts across a segment that end alone is about 18% high, and a segment simulates about 615 ohm at any short length (606 ohm at l = 0.83 um). A first drawing at w = 1.42 um only made Magic fall back to the generic model, at a width the kit does not offer, so it was dropped.
+
+The segments are now drawn at the kit's 2.85 um width, `sky130_fd_pr__res_high_po_2p85` with l = 2.95 um, in the schematic and in the extraction alike. One segment gives 500.3 ohm at 5 uA and tt, so the step stays 2.5 mV at the 5 uA bench current (scratch run of the extracted string against the schematic, 2026-12-25). The strings grow to 3.33 um a segment, and the switch columns follow that pitch.
+
+The string hangs straight from VDDP. The earlier 0.5 ohm metal strap to a separate TAP0 pin is gone, and tap 0 of each switch row is VDDP itself.
