@@ -43,8 +43,8 @@ Plan review
    * - 6
      - One bulk port for all latch NMOS let no substrate signal reach the pair differentially, so the aggressor row passed by construction.
      - false pass of aggressor_shift
-     - The two halves of the matched pair have their own body ports SUBA and SUBB, and the network reaches each through its own lateral path. A known 20 mV step between them must move the offset by the body-effect prediction (4.45 mV at tt).
-     - aggressor bench (known-step case)
+     - The two halves of the matched pair have their own body ports SUBA and SUBB, and the network reaches each through its own lateral path. A known 20 mV step between them must move the offset by the body-effect prediction at the start of regeneration, within 20%.
+     - aggressor bench (known_step_ratio, 1.08 at tt on the extracted core)
    * - 7
      - A second wake in one transient starts from a VDDP that has not fallen, when cold.
      - risks wake
@@ -54,7 +54,7 @@ Plan review
      - The tap string's resistor bodies extract onto VSUB while the plan tied them to VSS.
      - blocks LVS of the core
      - ``tap_string`` has a body port SUB, tied to VSUB in the core.
-     - LVS of the drawn core (pending)
+     - LVS of the drawn core (``signoff/core.toml``)
    * - 9
      - At 125 C the access leakage flows through the selected string path and moves the pulled bitline by millivolts.
      - minor
@@ -111,8 +111,8 @@ Second review
    * - 2
      - The readpath rows are judged on a schematic core with estimated wire loads, not on the extracted one, so routing capacitance and its imbalance never reach them.
      - false pass of the main rows once the core is drawn
-     - Not built yet. Once ``column_core`` is drawn, every readpath deck must include the column_core netlist extracted in the same CI run, fail when it is missing, and label its figures as extracted.
-     - pending row core_extracted_in_readpath
+     - ``signoff/readpath.toml`` lists ``column_core`` as a leaf with its layout, so signoff extracts the core in the same run and every readpath testbench simulates that netlist. A run without the layout fails.
+     - every readpath row (figures in the README marked as on the extracted core)
    * - 3
      - A VDD-powered inverter cannot trip at 90% of VDD, so from a parked VDDP RDY rose at about 68%.
      - blocks wake
@@ -151,8 +151,8 @@ The first cut on transistors was read as a design review (netlists, benches, and
    * - 18
      - The aggressor bench could not show anything. The lateral resistances to the two finger groups differed by under 1%, the halves were tied by 272 ohm, and the printed 0 and 0.25 mV were one bisection step.
      - false pass of aggressor_shift
-     - Not built yet. The network is to be typed out from the drawn core as a mesh with a gradient, with the logic block and its ground bounce as the aggressor, and a bisection that ends below 0.05 mV.
-     - pending row core_layout (the present bench prints 0 mV, one bisection step)
+     - ``layout/substrate_network.tcl`` types the network out from the drawn core as a mesh of the p-well sheet and a bulk slab, 2 um cells at the pair growing to 25 um, with a 100 um logic block 20 um away, a quarter of its gates switching and its ground bouncing 50 mV. Each bisection starts from the baseline's offset and ends on a 0.016 mV step, and the printed substrate peaks come from runs with the latch quiet.
+     - aggressor bench and ``make aggressor-sweep`` (aggressor design note)
    * - 19
      - A write to row 63 of column 1 overwrote row 63 of column 0, because WRITE had no column term and the only write driver sat on column 0.
      - blocks function (data loss)
@@ -204,8 +204,8 @@ Review of the plan's revision
    * - 26
      - The aggressor bench's CI set came to about 13.5 CPU minutes before the mesh.
      - risks CI time
-     - Not built yet. The unguarded network runs at one edge position in CI and the first mesh deck is to be timed first.
-     - pending row core_layout
+     - The first mesh deck (3,500 nodes) took about 60 s for 10 ns alone, so the mesh was graded and cut to one bulk slab (about 700 nodes, 2 s for 10 ns). The CI set is 12 bisections and two quiet runs, about 5.6 CPU minutes.
+     - README bench times
    * - 27
      - STOP released one gate after CLK fell, while the timed lines fell two and three gates later, so XA and the replica could reopen for a moment.
      - minor
@@ -249,3 +249,53 @@ Review of the local wordlines
      - risks CI time
      - Drivers are built for WL[48..63,0] and WL[63,1..3] only, and the others are gate loads on the predecode lines in control.
      - README bench times
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed on its extraction, by comparing every readpath testbench at tt and ss with the schematic run and by summing the extracted capacitance on each net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 33
+     - The injector's 31 kit cells inside the drawn core need substrate taps on VSS, which join VSS to VSUB in the extraction and in the substrate, while the guard ring is meant to be the core's only tap.
+     - blocks LVS of the core, and the aggressor row
+     - The code decode became its own block, ``injector_decode``, beside the core. The core holds only the tap, reference and crossbar switches.
+     - LVS of the drawn core
+   * - 34
+     - Drawn at w = 1.41 um, a tap segment extracts as the kit's fixed-width model, whose contact end is about 18% high with a few millivolts across it (about 615 ohm against 500 ohm), so every step would be about 3.1 mV.
+     - risks sequencer agreement
+     - The segments are drawn at the kit's 2.85 um width with l = 2.95 um, 500.3 ohm in the schematic and in the extraction.
+     - offset bench (sequencer agreement), tap and injector note
+   * - 35
+     - On the first extracted core the split at SAE fell from 154 mV to 96 mV on the data lines at tt, the read against 40 mV of offset failed at tt and ss, and one of four mode-change reads came back right. DL and DLB carried 9.8 fF each, 3.5 fF of it between them.
+     - blocks offset_read and mode_change_reads
+     - The data lines were redrawn without shields on two layers, swapping tracks at the middle (3.6 fF each, 0.42 fF between them). The split at tt is back to 116 mV.
+     - access and mode-change benches at every corner
+   * - 36
+     - The extracted latch takes 0.43 ns at ss from SAE to its rising output, against 0.28 ns on the schematic, because of wiring on sn, snb, the tail and the outputs.
+     - minor (access at ss stays under 2.5 ns)
+     - The inner nodes are shielded from each other (coupling 3.76 fF to 1.58 fF). The core's own row holds the latch to 0.5 ns, inside the 0.65 ns that the plan gives SAE to Q at ss.
+     - own row core_sense_delay in ``signoff/core.toml``
+   * - 37
+     - The read energy on the extracted core is 1.009 pJ at tt against 1 pJ. The drawn sense amplifier's wiring takes a full swing every read, about 76 fJ.
+     - misses energy
+     - Open, in ``signoff/pending`` with three attempts (energy design note). The next is a redrawn lower half of the sense amplifier under the ring.
+     - access bench energy_pj, ``make energy``
+   * - 38
+     - The access bench sized its 40 mV of offset from gmb/gm at 20 uA (0.223), but the aggressor's known step shows 0.268 mV of offset per mV of body step on the latch, so it applied about 48 mV.
+     - false miss of offset_read
+     - Both benches take gmb/gm where regeneration starts, gate and drain at the bitline level (0.247), which applies about 43 mV.
+     - access bench (gmb_over_gm), aggressor bench (known_step_ratio)
+   * - 39
+     - The aggressor bench's first baseline started its search from 0 and the edge runs from the baseline, so the reads took different paths and every shift came out about -0.05 mV with no edge effect at all.
+     - false figure of aggressor_shift
+     - Every run after the first starts from the same offset, and each network has its own baseline run from there.
+     - aggressor bench

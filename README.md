@@ -2,7 +2,9 @@
 
 Vilsa is the read path of a power-gated SRAM scratchpad bank on SKY130 1.8 V devices, from the wordline driver to the latched data bit. It serves one critical column of 64 rows behind a 4:1 column mux, with 16 drawn 6T cells (rows 48 to 63) at the far end of the bitline and the other rows as junction and wire loads. Each row has one local wordline per column of the mux, so a read opens the eight cells of one column only. A replica bitline fires sense enable and ends the wordline, a PMOS header gates the periphery supply, and a tap-string injector with a successive-approximation sequencer lets a tester measure the sense amplifier's offset.
 
-Every block is a schematic with estimated wire loads. No block is drawn yet.
+The column core (precharge, column mux, sense amplifier, tap strings and injector switches) is drawn in Magic, and every testbench of the read path simulates its extraction. The other blocks are schematics with estimated wire loads.
+
+![Column core layout](doc/figures/column_core_layout.png)
 
 ## Block diagram
 
@@ -26,7 +28,8 @@ Every block is a schematic with estimated wire loads. No block is drawn yet.
  and a write_driver each                                    v
   |                                                  column_core: precharge x4,
   +------------------------------------------------> column_mux x4, sense_amp,
-                                                     tap strings + injector
+                                                     tap strings + switches
+ injector_decode (kit cells) ---SELECT_B, PULL_B---> (drawn, extracted)
                                                        | OUT OUTB
                                                        v
                                         output_latch -- QP --> power --> Q
@@ -34,7 +37,9 @@ Every block is a schematic with estimated wire loads. No block is drawn yet.
 
 A read works like this. The rising edge of CLK releases the precharge of the selected column and drives one timed line XA[k,c] through the column's wordline-enable gate, and a scaled copy of that path raises RSTART for the replica. When the replica bitline has fallen to its trip, the trip latch in `replica_timer` raises SAE and, in a read, pulls STOP_B low, which closes the column's wordline-enable gate and ends the wordline. In a write STOP_B and SAE stay low and the wordline stays on for the whole high phase. Q is not defined in a write cycle. The falling edge of CLK restores the precharge and clears the latch.
 
-Each block is one SPICE subcircuit in `circuits/`. `control.spice` is typed out by `circuits/control.tcl` (32 timed lines and their gate loads) and is checked against it by `make test`. The other blocks are written by hand. The leaf blocks are listed in `signoff/readpath.toml`, and `column`, `column_core` and `readpath` are included by the testbenches.
+Each block is one SPICE subcircuit in `circuits/`. `control.spice` is typed out by `circuits/control.tcl` (32 timed lines and their gate loads) and is checked against it by `make test`. The other blocks are written by hand. The leaf blocks are listed in `signoff/readpath.toml`, and `column` and `readpath` are included by the testbenches.
+
+The column core is drawn by `layout/column_core.tcl`, which places three block cells drawn by their own scripts (`layout/bitline_columns.tcl`, `layout/sense_amp.tcl` and `layout/tap_injector.tcl`) and wires them on met3 and met4. `signoff/core.toml` checks it with zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS in netgen and capacitance extraction, and holds its own sense-delay row on a testbench of the core alone. `signoff/readpath.toml` lists `column_core` as a leaf with its layout, so signoff extracts it in the same run and every readpath testbench simulates that netlist, and `circuits/column_core.spice` with its five blocks is the schematic that LVS compares with. The layout design note describes the drawing and what the extraction did to the read.
 
 ## Results
 
@@ -98,17 +103,23 @@ The read energy splits by supply group as follows (`make energy` at tt on revisi
 
 `signoff` is a tool the project needs (it must be on the PATH). Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Install any missing Debian package (Tcl, patch, Icarus Verilog, Verilator, Yosys, ngspice), build the sequencer and check that ngspice can run it through d_cosim, in under a second when nothing is missing:
+Install any missing Debian package (Tcl, patch, Icarus Verilog, Verilator, Yosys, ngspice, Magic), build the sequencer and check that ngspice can run it through d_cosim, in under a second when nothing is missing:
 
     make tools
 
 The check finds ngspice's Icarus shim (`ivlng.so`) beside its code models, looks for the `libvvp.so` that the shim loads, and runs the sequencer in `tests/cases/sequencer_cosim_load.sp` for 14 TCK periods, expecting TM at 65 ns and CLK at 115 ns. The distribution's iverilog package does not ship `libvvp.so` (Icarus must be built with `--enable-libvvp`), so on a fresh machine the check can fail after every package is installed. It then names what is missing.
 
+Draw the column core into `build/layout/column_core.gds`, with a flattened copy and the substrate network typed out from it (`build/layout/substrate_network.spice`), in a few seconds. `make test` and the other targets below do this first.
+
+    make layout
+
+The committed `benches/substrate_network.spice` must equal the one just typed out (signoff checks this in `signoff/core.toml`). After a change to the drawing, renew it with `make substrate`, and the layout plot in `doc/figures/` with `make layout-plot` (KLayout's Python module, `$PYTHON_EXE`).
+
 Run the project's tests, in about 10 seconds:
 
     make test
 
-They cover the generated netlists against their generators, the pattern deck's input windows and checks, and the sequencer's build and lint. The access testbench's read checks (`benches/access_reads.inc`) run in plain ngspice on synthetic CLK and Q waveforms in `tests/cases/`, with a rise slower than the fall, a fall slower than the rise, a Q that never rises, one that never falls and one that is high before the first read. The same cases are run on a copy of the include with the planted bug `tests/faults/swapped_read_samples.patch` applied, and must then fail. The power block testbench runs at tt through `signoff sim` (about 8 seconds), and its figures are compared with answers known from the design, such as the detector's trip at 13/14 of VDD and no fall of RDY during a read.
+They cover the generated netlists against their generators, the substrate network script on a small drawn quad with known answers (its C0, its logic taps, its sheet resistors, the side-by-side assignment, and a region with no label, which must be refused), the pattern deck's input windows and checks, and the sequencer's build and lint. The access testbench's read checks (`benches/access_reads.inc`) run in plain ngspice on synthetic CLK and Q waveforms in `tests/cases/`, with a rise slower than the fall, a fall slower than the rise, a Q that never rises, one that never falls and one that is high before the first read. The same cases are run on a copy of the include with the planted bug `tests/faults/swapped_read_samples.patch` applied, and must then fail. The power block testbench runs at tt through `signoff sim` (about 8 seconds), and its figures are compared with answers known from the design, such as the detector's trip at 13/14 of VDD and no fall of RDY during a read.
 
 Run every testbench of the read path at the typical corner, in about 13 to 15 minutes:
 
@@ -124,7 +135,11 @@ Run the shortest testbenches once at the crossings of the supply, temperature an
 
     make crossings
 
-Each of these runs `make tools` first. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
+Sweep the aggressor edge over five positions from 200 ps before to 200 ps after SAE, both polarities, on the guarded, unguarded and side-by-side networks (`sweeps/aggressor.toml`, outside CI), into `build/aggressor_sweep.txt`, in about 17 minutes on one core:
+
+    make aggressor-sweep
+
+Each of these runs `make tools` first. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`: `signoff/readpath.toml` for the read path and `signoff/core.toml` for the drawn core.
 
 ## Pins
 
@@ -167,7 +182,7 @@ Three testbenches are over their share. The pattern testbench, which also writes
 
 ## Open items
 
-The project also keeps two block testbenches that no row uses: `injector_block` (tap string and injector, settled levels and settling after a kick) and `body_step` (the body-effect prediction that the aggressor and access testbenches also compute). They run by hand with a scratch configuration that lists `tap_string` and `injector`.
+The project also keeps two block testbenches that no row uses: `injector_block` (tap strings, decode and switches, settled levels and settling after a kick) and `body_step` (the body effect of one latch NMOS half at 20 uA; the aggressor and access testbenches take it where regeneration starts instead). They run by hand with a scratch configuration that lists `tap_string`, `injector` and `injector_decode`.
 
 Q is not defined in a write cycle. The sense amplifier is enabled in reads only, but at ff the written data line pulls one latch node below its output inverter's trip and Q follows the written bit. The read path has no figure for the shortest CLK low phase yet. Every testbench uses 4 ns, and a datasheet will state the minimum after a write at each corner.
 
