@@ -2,7 +2,7 @@ Vilsa access bench: both Q edges, energy by kind of cycle, read against an appli
 .include circuits/column.spice
 .include circuits/readpath.spice
 
-.param offset_target=40m body_step=20m
+.param offset_target=40m body_step=20m body_ratio=0.25
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -60,7 +60,8 @@ Vflop vflop 0 {vdd}
 * Copies of one latch NMOS half where regeneration starts: gate and drain at
 * the bitline level, source at the tail (0 V). The body body_step above and
 * below the source moves the drain current by gmb x 2 body_step, and a 1 mV
-* gate step by gm x 1 mV, which gives gmb/gm. The aggressor bench's known step
+* gate step by gm x 1 mV. The control block takes gmb/gm from an operating
+* point into body_ratio before the transient. The aggressor bench's known step
 * uses the same point.
 Vlevel level 0 {vdd - 0.1}
 Vlevel_up level_up 0 {vdd - 0.1 + 1m}
@@ -74,7 +75,6 @@ Xhalf_base drain_base level 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0
 Xhalf_up drain_up level 0 body_up sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
 Xhalf_down drain_down level 0 body_down sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
 Xhalf_gate drain_gate level_up 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Bgmb body_ratio 0 v = (i(vdrain_up) - i(vdrain_down)) / {2*body_step} / max((i(vdrain_gate) - i(vdrain_base)) / 1m, 1e-9)
 
 * Offset bias
 * SUBA - SUBB = offset_target / (gmb/gm), half on each side, so the pair
@@ -83,8 +83,8 @@ Bgmb body_ratio 0 v = (i(vdrain_up) - i(vdrain_down)) / {2*body_step} / max((i(v
 * negative for the row-63 read at 36 and positive for the row-62 read at 44.
 * It is zero for every other cycle and steps in low phases, after the read at 28.
 Vpolarity polarity 0 pwl(0 0 33.95n 0 34.05n -1 41.95n -1 42.05n 1 49.95n 1 50.05n 0)
-Bsuba suba_source 0 v = v(polarity) * {offset_target/2} / max(v(body_ratio), 0.01)
-Bsubb subb_source 0 v = -v(polarity) * {offset_target/2} / max(v(body_ratio), 0.01)
+Bsuba suba_source 0 v = v(polarity) * {offset_target/2/body_ratio}
+Bsubb subb_source 0 v = -v(polarity) * {offset_target/2/body_ratio}
 Rsuba suba_source suba 1k
 Rsubb subb_source subb 1k
 
@@ -113,9 +113,18 @@ Rsubb subb_source subb 1k
 .ic v(x1.qp)=0 v(x1.xol.qn)={vdd}
 
 .control
+* gmb/gm of the latch half
+op
+let gm = abs(i(vdrain_gate) - i(vdrain_base)) / 1e-3
+let gmb = abs(i(vdrain_up) - i(vdrain_down)) / (@vbody_up[dc] - @vbody_down[dc])
+let ratio = gmb / gm
+set body_ratio = "$&ratio"
+alterparam body_ratio = $body_ratio
+reset
+
 save v(clk) v(q) v(vdd) v(vddc) i(vdd) i(vddc) v(x1.sae) v(x1.stop_b) v(x1.wl63)
 + v(x1.xcore.dl) v(x1.xcore.dlb) v(x1.xcore.xsa_sn) v(x1.xcore.xsa_snb) v(x1.out) v(x1.outb)
-+ v(x1.xcol.xc48.q) v(suba) v(subb) v(body_ratio)
++ v(x1.xcol.xc48.q) v(suba) v(subb)
 tran 0.02n 76n
 
 meas tran supply find v(vdd) at=1n
@@ -235,12 +244,12 @@ let offset_read_ok = offset63_ok * offset62_ok
 echo "offset_read_ok = $&offset_read_ok"
 
 * applied bias, positive when it opposes both reads, and the shift it predicts
-meas tran gmb_over_gm find v(body_ratio) at=1n
 meas tran suba36 find v(suba) at=36.5n
 meas tran subb36 find v(subb) at=36.5n
 meas tran suba44 find v(suba) at=44.5n
 meas tran subb44 find v(subb) at=44.5n
 let offset_bias_mv = ((suba44 - subb44) - (suba36 - subb36)) / 2 * 1000
+let gmb_over_gm = $body_ratio
 let offset_shift_mv = offset_bias_mv * gmb_over_gm
 echo "gmb_over_gm = $&gmb_over_gm"
 echo "offset_bias_mv = $&offset_bias_mv"

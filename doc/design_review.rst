@@ -285,7 +285,7 @@ The drawn core was reviewed on its extraction, by comparing every readpath testb
      - The inner nodes are shielded from each other (coupling 3.76 fF to 1.58 fF). The core's own row holds the latch to 0.5 ns, inside the 0.65 ns that the plan gives SAE to Q at ss.
      - own row core_sense_delay in ``signoff/core.toml``
    * - 37
-     - The read energy on the extracted core is 1.009 pJ at tt against 1 pJ. The drawn sense amplifier's wiring takes a full swing every read, about 76 fJ.
+     - The read energy on the extracted core is 1.013 pJ at tt against 1 pJ. The drawn sense amplifier's wiring takes a full swing every read, about 76 fJ.
      - misses energy
      - Open, in ``signoff/pending`` with three attempts (energy design note). The next is a redrawn lower half of the sense amplifier under the ring.
      - access bench energy_pj, ``make energy``

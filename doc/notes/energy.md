@@ -33,21 +33,21 @@ The first-cut column is the split from the review of the first cut, with its gro
 
 ## On the extracted core
 
-With the drawn core extracted, the same read takes 1.009 pJ at tt, over the specification's 1 pJ. `make energy` now takes the core from its extraction (the precharge devices are found by their PRE_B gates, and the wiring capacitors go with the core group). At 12:14 UTC on revision 7135af0, with uncommitted edits to documents only, the groups that moved are:
+With the drawn core extracted, the same read takes 1.013 pJ at tt, over the specification's 1 pJ. `make energy` now takes the core from its extraction (the precharge devices are found by their PRE_B gates, and the wiring capacitors go with the core group). At 12:37 UTC on revision cad4bbc, with the access testbench's operating-point fix and edits to documents uncommitted, the groups that moved are:
 
 | Group | Schematic (pJ) | Extracted core (pJ) |
 |---|---|---|
-| bitline restore (column core precharge, data lines, latch nodes restored through them) | 0.183 | 0.214 |
+| bitline restore (column core precharge, data lines, latch nodes restored through them) | 0.183 | 0.219 |
 | mux, sense amplifier, injector | 0.065 | 0.088 |
 | detector, trip latch and SAE driver | 0.106 | 0.120 |
 | decode, precharge drivers, write and select | 0.046 | 0.053 |
-| Total | 0.934 | 1.009 |
+| Total | 0.934 | 1.013 |
 
 The sense amplifier's own wiring takes a full swing every read: the falling inner node about 10.9 fF, the tail 7.4 fF, SAE 3.5 fF and the rising output 1.9 fF, about 76 fJ in all. The restore group carries the inner node, because it is recharged from the data line through the isolation PMOS. Column 0's bitline carries about 8 fF more than its estimate, most of it in the injector's crossbar and the route to it.
 
 Three changes were tried on the drawing:
 
-1. The data lines were redrawn without shields, 9.8 fF to 3.6 fF each. The read went from 1.021 to 1.014 pJ, and the injector placed beside column 0 took it to 1.009 pJ.
+1. The data lines were redrawn without shields, 9.8 fF to 3.6 fF each. The read went from 1.021 to 1.014 pJ, and the injector placed beside column 0 took off about 5 fJ more. The 1.009 pJ that `make energy` gave at 12:14 UTC came from a first version of the new body-effect prediction in the access testbench, which put about 2 V on SUBA and SUBB inside the energy window, so the figure above is the one to use.
 2. The latch's inner nodes were shielded from each other. Their coupling fell from 3.76 to 1.58 fF, but each node gained about 3 fF to ground, so the energy did not move.
 3. A compact drawing of the sense amplifier, with the tail under the pair and the shields removed, cut the sense amplifier's switched wiring from 35.1 to 29.0 fF, but the sn-snb coupling rose to 3.0 fF and the read would have saved only about 9 fJ. It was not adopted.
 
