@@ -152,7 +152,7 @@ The first cut on transistors was read as a design review (netlists, benches, and
      - The aggressor bench could not show anything. The lateral resistances to the two finger groups differed by under 1%, the halves were tied by 272 ohm, and the printed 0 and 0.25 mV were one bisection step.
      - false pass of aggressor_shift
      - ``layout/substrate_network.tcl`` types the network out from the drawn core as a mesh of the p-well sheet and a bulk slab, 2 um cells at the pair growing to 25 um, with a 100 um logic block 20 um away, a quarter of its gates switching and its ground bouncing 50 mV. Each bisection starts from the baseline's offset and ends on a 0.016 mV step, and the printed substrate peaks come from runs with the latch quiet.
-     - aggressor bench and ``make aggressor-sweep`` (aggressor design note)
+     - aggressor bench in the signoff run of 12:05 UTC on revision 7135af0 (0.0027 mV guarded, 0 mV unguarded, known step 1.08 of its prediction), and ``make aggressor-sweep`` from 11:47 UTC on the layout of revision 24ec218 (aggressor design note)
    * - 19
      - A write to row 63 of column 1 overwrote row 63 of column 0, because WRITE had no column term and the only write driver sat on column 0.
      - blocks function (data loss)

@@ -43,30 +43,31 @@ The column core is drawn by `layout/column_core.tcl`, which places three block c
 
 ## Results
 
-Figures on the schematic with estimated wire loads, from `signoff run signoff/readpath.toml -j 8` in the working checkout at revision 7f2add7 (started 08:45 UTC on 2026-12-25, spec checks 912 s, planted fault 247 s, verdict SIGNOFF OPEN). The limits are the specification's, and "own row" marks a row of the project's configuration. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.98 V -40 C. An empty cell means that the row or bench does not run at that corner.
+Figures on the extracted core, with the other blocks as schematics with estimated wire loads, from `signoff run signoff/readpath.toml -j 7` in the working checkout at revision 7135af0 (started 12:05 UTC on 2026-12-25, spec checks 1481 s). The access testbench's figures come instead from `signoff sim signoff/readpath.toml access --samples 0` at each corner at 12:40 UTC on revision 5b187bf, after its body-effect prediction was mended (design review, finding 38). The limits are the specification's, and "own row" marks a row of the project's configuration. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.98 V -40 C. An empty cell means that the row or bench does not run at that corner.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | pattern.bits_ok (function, function_tt, own row inputs_at_window_limits at tt) | at least 32 | 32 | 32 | 32 | 32 | 32 |
 | pattern.column_writes_ok (own row column_writes) | at least 10 | 10 | 10 | 10 | 10 | 10 |
-| access.access_ns, slower Q edge | at most 4.0 ns (stretch 2.5) | 1.157 | 1.773 | 0.889 | 1.388 | 0.942 |
-| access.access_fall_ns | printed | 1.136 | 1.733 | 0.876 | 1.365 | 0.924 |
+| access.access_ns, slower Q edge | at most 4.0 ns (stretch 2.5) | 1.283 | 1.964 | 0.990 | 1.550 | 1.037 |
+| access.access_fall_ns | printed | 1.262 | 1.964 | 0.976 | 1.531 | 1.021 |
 | access.read_ok (own row access_reads) | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | access.offset_read_ok, reads against 40 mV (own row offset_read) | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| access.sae_ns | printed | 0.780 | 1.231 | 0.586 | 0.913 | 0.651 |
-| access.split_mv, data lines at SAE | printed | 139 | 159 | 118 | 123 | 148 |
-| access.split_inner_mv, latch nodes at isolation off | printed | 59 | 54 | 60 | 47 | 74 |
+| access.gmb_over_gm, latch half where regeneration starts | printed | 0.247 | 0.226 | 0.284 | 0.244 | 0.258 |
+| access.sae_ns | printed | 0.794 | 1.255 | 0.596 | 0.930 | 0.662 |
+| access.split_mv, data lines at SAE | printed | 121 | 133 | 102 | 107 | 129 |
+| access.split_inner_mv, latch nodes at isolation off | printed | 41 | 30 | 44 | 33 | 48 |
 | access.trip_to_wl_fall_ns | printed | 0.433 | 0.647 | 0.339 | 0.516 | 0.357 |
-| access.energy_pj | at most 1.0 pJ at tt | 0.934 | 0.734 | 1.436 | 0.780 | 1.116 |
-| access.energy_change_pj, read that changes group and column | printed | 1.703 | 1.299 | 2.468 | 1.415 | 2.046 |
-| access.energy_write_pj | printed | 1.074 | 0.743 | 1.925 | 0.875 | 1.399 |
-| offset.offset_mv, sigma of 30 samples | at most 10 mV (stretch 6) | 4.73 | | | | |
+| access.energy_pj | at most 1.0 pJ at tt | 1.013 (open) | 0.793 | 1.555 | 0.848 | 1.211 |
+| access.energy_change_pj, read that changes group and column | printed | 1.790 | 1.359 | 2.593 | 1.488 | 2.152 |
+| access.energy_write_pj | printed | 1.109 | 0.779 | 2.076 | 0.902 | 1.446 |
+| offset.offset_mv, sigma of 30 samples | at most 10 mV (stretch 6) | 5.67 | | | | |
 | offset.seq_error_mv, worst of 30 samples | at most 3 mV | 1.375 | | | | |
-| offset.droop_mv_1 to _5, all strobes of 30 samples | printed | 1.84 to 3.07 | | | | |
-| offset.droop_error_mv_1 to _5, largest magnitude | printed | 0.088 | | | | |
-| wake.wake_ns | at most 15 ns | 3.46 | 5.69 | 3.89 | 4.45 | 2.68 |
-| wake.vddp_at_clk_pct (own row wake_vddp_at_clk) | at least 90% | 99.3 | 99.0 | 98.8 | 99.5 | 99.2 |
-| wake.bitline_at_clk_pct | printed | 88.0 | 88.0 | 95.9 | 91.4 | 85.7 |
+| offset.droop_mv_1 to _5, all strobes of 30 samples | printed | 1.81 to 3.00 | | | | |
+| offset.droop_error_mv_1 to _5, largest magnitude | printed | 0.148 | | | | |
+| wake.wake_ns | at most 15 ns | 3.74 | 6.36 | 4.09 | 4.83 | 2.89 |
+| wake.vddp_at_clk_pct (own row wake_vddp_at_clk) | at least 90% | 99.3 | 98.8 | 98.7 | 99.5 | 99.2 |
+| wake.bitline_at_clk_pct | printed | 86.4 | 88.1 | 95.1 | 90.2 | 85.0 |
 | wake.rdy_drops (own row rdy_held) | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | sleep.ipd_ua | at most 2 uA at ff | | | 0.0215 | | |
 | power_block.trip_pct (own row detector_trip) | at least 90% | 92.96 | 93.01 | 93.33 | 93.19 | 92.89 |
@@ -74,30 +75,35 @@ Figures on the schematic with estimated wire loads, from `signoff run signoff/re
 | power_block.rdy_drops (own row power_rdy_held) | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | mode_change.cells_kept (own row mode_change_cells) | at least 18 | 18 | 18 | | | |
 | mode_change.pd_outputs_low (own row mode_change_isolation) | at least 3 | 3 | 3 | | | |
-| mode_change.reads_after_ok (own row mode_change_reads) | at least 4 | 4 | 4 | | | |
+| mode_change.reads_after_ok (own row mode_change_reads) | at least 4 | 4 | 0 (open) | | | |
 | mode_change.events_in_window (own row mode_change_events) | at least 4 | 4 | 4 | | | |
-| aggressor.shift_guarded_mv | at most 5 mV at tt | 1 (bench to be rebuilt) | | | | |
-| aggressor.shift_unguarded_mv | printed | 0 (bench to be rebuilt) | | | | |
+| aggressor.shift_guarded_mv, edge 150 ps before, at and after SAE | at most 5 mV at tt | 0.0027 | | | | |
+| aggressor.shift_unguarded_mv, edge at SAE | printed | 0 | | | | |
+| aggressor.known_step_ratio (own row aggressor_known_step) | 0.8 to 1.2 | 1.083 | | | | |
+| aggressor.bisection_in_range (own row aggressor_in_range) | at least 1 | 1 | | | | |
+| core_sense.sense_delay_ns, core alone (own row core_sense_delay, `signoff/core.toml`) | at most 0.5 ns | 0.296 | 0.421 | 0.245 | 0.376 | 0.226 |
 | model.access_error_pct | at most 10% | not built | | | | |
 | sequencer and flow rows | | not built | | | | |
 
-Every row of the specification that has a testbench is met at every corner it runs at. The offset rows run at tt only, where the nominal I_TEST is right. The aggressor figures come from a bench whose substrate network cannot show the aggressor (design review, finding 18), and they are to be rebuilt on the drawn core. After this run the access testbench's write check was changed to judge the written cell only, because Q is not defined in a write cycle (mode-change note). It printed write_ok = 1 at every corner but ff, where Q followed the written bit.
+The drawn core passes `signoff run signoff/core.toml` (12:13 UTC, revision 7135af0, SIGNOFF PASS): zero DRC errors in both decks, LVS match, extraction, its own rows at every corner, the committed substrate network equal to the one typed out from the drawing, and its planted layout fault caught by LVS.
 
-The crossings of the supply, temperature and passive corners (`make crossings`) are recorded, with their figures, in the crossings design note. Every row holds there too.
+Two rows stand open in `signoff/pending`. The read energy is 1.013 pJ at tt, because the drawn sense amplifier's wiring takes about 76 fJ a read (energy design note, with the three attempts so far). At ss the first read after a power-down raised mid-read, and the read after test mode left 0.6 ns before CLK, came back wrong in all four cases: the latch node that the last decision pulled low is recharged through the data line from the bitline, and with its drawn capacitance the bitlines still differ by about 44 mV at the next CLK edge (layout design note). Every other row is met. The aggressor's shifts are all below the bisection's last step of 0.016 mV (aggressor design note). The offset sigma rose from 4.73 mV on the schematic to 5.67 mV on the extracted core, still inside the 6 mV stretch row.
 
-The read energy splits by supply group as follows (`make energy` at tt on revision 92116a2 with the README and the group list of `benches/energy_groups.tcl` uncommitted, 09:07 UTC). The energy design note compares the groups with the first cut and the plan's budget.
+The crossings of the supply, temperature and passive corners (`make crossings`) were last run on the schematic, and their figures stand in the crossings design note with that run.
+
+The read energy splits by supply group as follows on the extracted core (`make energy` at tt at 12:37 UTC on revision cad4bbc with the access testbench's fix uncommitted). The energy design note compares the groups with the schematic, the first cut and the plan's budget.
 
 | Group | Energy (pJ) |
 |---|---|
-| bitline restore of column 0 | 0.183 |
+| bitline restore of column 0, with the data lines and latch nodes behind it | 0.219 |
 | wordline enable, timed lines and their gate loads | 0.158 |
-| replica: start, wordline, bitline, detector, SAE and STOP_B | 0.356 |
+| replica: start, wordline, bitline, detector, SAE and STOP_B | 0.370 |
 | wordline drivers and wordline rows | 0.092 |
-| mux, sense amplifier, injector | 0.065 |
-| decode, precharge drivers, write and select | 0.046 |
+| mux, sense amplifier, injector | 0.088 |
+| decode, precharge drivers, write and select | 0.053 |
 | output latch and power block | 0.035 |
 | input latches (no input changes in this cycle) | 0.000 |
-| Total | 0.934 |
+| Total | 1.013 |
 
 ## Commands
 
@@ -165,25 +171,26 @@ A, COL, WE and D are latched while CLK is high. They must be valid from 0.6 ns b
 
 ## Testbench CPU time
 
-Wall time of one run inside the `signoff run` of the results above, with eight runs sharing the eight cores.
+Wall time of one run inside the `signoff run` of the results above, with seven runs sharing the eight cores and, for part of the time, `make energy` and single testbench runs beside them, so the figures are somewhat high.
 
 | Testbench | Simulated | In that run (s) | CI budget |
 |---|---|---|---|
-| pattern | 613 ns, 74 cycles | 253 to 302 a corner | 4 min a corner |
-| access | 76 ns, 7 cycles and the body-effect servo | 93 to 127 a corner | 1 min a corner |
-| wake | three wakes of about 24 ns | 33 to 39 a corner | 1 min a corner |
-| sleep | operating point and 2 us (ff) | 10 | 2 min |
-| offset | nine sweep reads and one sequencer search, 420 ns | 95 to 141 a sample | 2 min a sample |
-| aggressor | eight bisection transients | 211 | 5 min |
-| power_block | power block alone, four transients | 7 to 10 a corner | |
-| mode_change | one 84 ns transient, three power-downs and a test-mode strobe | 110 to 111 a corner (tt, ss) | 2 min a corner |
+| pattern | 613 ns, 74 cycles | 416 to 492 a corner | 4 min a corner |
+| access | 76 ns, 7 cycles and an operating point | 133 to 191 a corner | 1 min a corner |
+| wake | three wakes of about 24 ns | 56 to 74 a corner | 1 min a corner |
+| sleep | operating point and 2 us (ff) | 19 | 2 min |
+| offset | nine sweep reads and one sequencer search, 420 ns | 129 to 207 a sample | 2 min a sample |
+| aggressor | 12 bisections of nine reads and two quiet reads, core alone on the substrate mesh | 276 | 5 min |
+| power_block | power block alone, four transients | 8 to 10 a corner | |
+| mode_change | one 84 ns transient, three power-downs and a test-mode strobe | 152 to 164 a corner (tt, ss) | 2 min a corner |
+| core_sense (`signoff/core.toml`) | two 4 ns transients, core alone | about 5 a corner | |
 
-Three testbenches are over their share. The pattern testbench, which also writes with column 1 selected between the passes, takes up to 26% more. The access testbench, which times both Q edges, reads against the applied offset and measures the change and write cycles, takes up to 2.1 times its minute. The slowest offset samples take up to 18% more. The whole run took 19 minutes on 8 cores (spec checks 912 s, planted fault 247 s), inside the 30 minute aim.
+The extracted core makes every testbench of the read path slower than on the schematic. The pattern testbench takes up to twice its share, the access testbench up to three times, the slowest offset samples 1.7 times, the wake testbench 1.2 times and the mode-change testbench 1.4 times. The aggressor testbench stays inside its 5 minutes. The spec checks took 25 minutes on 8 cores, so CI, with the planted faults and the core's configuration, is over the 30 minute aim.
 
 ## Open items
 
 The project also keeps two block testbenches that no row uses: `injector_block` (tap strings, decode and switches, settled levels and settling after a kick) and `body_step` (the body effect of one latch NMOS half at 20 uA; the aggressor and access testbenches take it where regeneration starts instead). They run by hand with a scratch configuration that lists `tap_string`, `injector` and `injector_decode`.
 
-Q is not defined in a write cycle. The sense amplifier is enabled in reads only, but at ff the written data line pulls one latch node below its output inverter's trip and Q follows the written bit. The read path has no figure for the shortest CLK low phase yet. Every testbench uses 4 ns, and a datasheet will state the minimum after a write at each corner.
+Q is not defined in a write cycle. The sense amplifier is enabled in reads only, but at ff the written data line pulls one latch node below its output inverter's trip and Q follows the written bit. The read path has no figure for the shortest CLK low phase yet, nor for the time from RDY and from the fall of TM to the next CLK edge at ss on the extracted core. Every testbench uses 4 ns, and a datasheet will state the minima.
 
-`signoff/pending` lists every row that is not met and every part that is not built: the real-number model, the sequencer's own bench and flow, the drawn and extracted core, the substrate network from the drawing with the aggressor bench on it, three of the four planted faults and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
+`signoff/pending` lists every row that is not met and every part that is not built: the read energy and the mode-change reads at ss on the extracted core, the real-number model, the sequencer's own bench and flow, two of the four planted faults and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.

@@ -38,3 +38,9 @@ The two sides of every pair were balanced on the extraction, net by net:
 The extracted core loads the bitline and the latch more than the estimated wire loads did. At tt, with the first drawing, the split at SAE fell from 154 mV to 96 mV on the data lines and from 70 mV to 31 mV on the latch nodes, the read against 40 mV of offset failed at tt and ss, one of the four mode-change reads came back right, and the read energy rose from 0.92 pJ to 1.02 pJ. The latch alone took 0.48 ns at ss from SAE to its rising output, against 0.28 ns on the schematic.
 
 Three things were changed in the drawing. The data lines were redrawn (above), which brought the split at tt back to 116 mV and the inner split to 39 mV, and the read against the offset and the mode-change reads passed again at tt. The inner nodes were shielded, which brought the latch at ss to 0.43 ns. Deleting wiring capacitors from a copy of the extracted netlist showed where the rest goes at ss: 0.38 ns without the sn-snb coupling, 0.35 ns without any wiring on sn and snb, 0.32 ns without wiring on sn, snb, tail, OUT and OUTB, against 0.28 ns on the schematic.
+
+With the core as it is now, every read of the access testbench passes at every corner, including the reads against 40 mV of offset (split 121 mV on the data lines and 41 mV on the latch nodes at tt, 133 mV and 30 mV at ss). Two things stay open.
+
+The read energy is 1.013 pJ at tt (energy design note). A compact drawing of the sense amplifier, with the tail under the pair and no shields, cut its switched wiring from 35.1 to 29.0 fF, but the sn-snb coupling rose to 3.0 fF and the read would have saved only about 9 fJ, so it was not adopted.
+
+At ss the mode-change testbench's first reads after a power-down, and its read after test mode left 0.6 ns before CLK, all came back wrong. The waveforms of the first case show why. A power-down raised during the read of row 62 leaves one latch node at 0 V. After the wake that node is recharged through the isolation PMOS and the data line from BLB0, about 15 fF from 0 V against the 2 fF of the old estimate. BLB0 then recovers slowly through the precharge from VDDP while VDDP itself is still settling, and at the CLK edge on RDY it sits 44 mV under BL0. The read of row 63 pulls BL0 down, but the latch node on that side lags its data line, and the latch resolves a 1. RBLOK, which holds RDY back until the replica bitline is precharged, no longer tracks this recovery. The fix is a slower replica precharge for RDY or less capacitance on the latch nodes, and a setup time from the fall of TM to CLK in the datasheet.
