@@ -43,7 +43,7 @@ The column core is drawn by `layout/column_core.tcl`, which places three block c
 
 ## Results
 
-Figures on the extracted core, with the other blocks as schematics with estimated wire loads, from `signoff run signoff/readpath.toml -j 7` in the working checkout at revision 7135af0 (started 12:05 UTC on 2026-12-25, spec checks 1481 s). The access testbench's figures come instead from `signoff sim signoff/readpath.toml access --samples 0` at each corner at 12:40 UTC on revision 5b187bf, after its body-effect prediction was mended (design review, finding 38). The limits are the specification's, and "own row" marks a row of the project's configuration. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.98 V -40 C. An empty cell means that the row or bench does not run at that corner.
+Figures on the extracted core, with the other blocks as schematics with estimated wire loads, from CI (`.ci/run` on a clean clone of revision 0df79e1 with an empty HOME, started 12:43 UTC on 2026-12-25, 1295 s, verdicts SIGNOFF PASS for the core and SIGNOFF OPEN for the read path). Earlier runs in the working checkout gave the same figures: `signoff run signoff/readpath.toml` at revision 7135af0 for every testbench but access, and the access testbench at each corner at revision 5b187bf, after its body-effect prediction was mended (design review, finding 38). The limits are the specification's, and "own row" marks a row of the project's configuration. Corners: tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.62 V 125 C, fs 1.98 V -40 C. An empty cell means that the row or bench does not run at that corner.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Figures on the extracted core, with the other blocks as schematics with estimate
 | model.access_error_pct | at most 10% | not built | | | | |
 | sequencer and flow rows | | not built | | | | |
 
-The drawn core passes `signoff run signoff/core.toml` (12:13 UTC, revision 7135af0, SIGNOFF PASS): zero DRC errors in both decks, LVS match, extraction, its own rows at every corner, the committed substrate network equal to the one typed out from the drawing, and its planted layout fault caught by LVS.
+The drawn core passes `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS): zero DRC errors in both decks, LVS match, extraction, its own rows at every corner, the committed substrate network equal to the one typed out from the drawing, and its planted layout fault caught by LVS.
 
 Two rows stand open in `signoff/pending`. The read energy is 1.013 pJ at tt, because the drawn sense amplifier's wiring takes about 76 fJ a read (energy design note, with the three attempts so far). At ss the first read after a power-down raised mid-read, and the read after test mode left 0.6 ns before CLK, came back wrong in all four cases: the latch node that the last decision pulled low is recharged through the data line from the bitline, and with its drawn capacitance the bitlines still differ by about 44 mV at the next CLK edge (layout design note). Every other row is met. The aggressor's shifts are all below the bisection's last step of 0.016 mV (aggressor design note). The offset sigma rose from 4.73 mV on the schematic to 5.67 mV on the extracted core, still inside the 6 mV stretch row.
 
@@ -171,21 +171,21 @@ A, COL, WE and D are latched while CLK is high. They must be valid from 0.6 ns b
 
 ## Testbench CPU time
 
-Wall time of one run inside the `signoff run` of the results above, with seven runs sharing the eight cores and, for part of the time, `make energy` and single testbench runs beside them, so the figures are somewhat high.
+Wall time of one run inside CI (`.ci/run` on a clean clone of revision 0df79e1 with an empty HOME, started 12:43 UTC on 2026-12-25), with eight runs sharing the eight cores.
 
 | Testbench | Simulated | In that run (s) | CI budget |
 |---|---|---|---|
-| pattern | 613 ns, 74 cycles | 416 to 492 a corner | 4 min a corner |
-| access | 76 ns, 7 cycles and an operating point | 133 to 191 a corner | 1 min a corner |
-| wake | three wakes of about 24 ns | 56 to 74 a corner | 1 min a corner |
-| sleep | operating point and 2 us (ff) | 19 | 2 min |
-| offset | nine sweep reads and one sequencer search, 420 ns | 129 to 207 a sample | 2 min a sample |
-| aggressor | 12 bisections of nine reads and two quiet reads, core alone on the substrate mesh | 276 | 5 min |
-| power_block | power block alone, four transients | 8 to 10 a corner | |
-| mode_change | one 84 ns transient, three power-downs and a test-mode strobe | 152 to 164 a corner (tt, ss) | 2 min a corner |
+| pattern | 613 ns, 74 cycles | 270 to 353 a corner | 4 min a corner |
+| access | 76 ns, 7 cycles and an operating point | 75 to 99 a corner | 1 min a corner |
+| wake | three wakes of about 24 ns | 39 to 45 a corner | 1 min a corner |
+| sleep | operating point and 2 us (ff) | 10 | 2 min |
+| offset | nine sweep reads and one sequencer search, 420 ns | 120 to 167 a sample | 2 min a sample |
+| aggressor | 12 bisections of nine reads and two quiet reads, core alone on the substrate mesh | 227 | 5 min |
+| power_block | power block alone, four transients | 8 to 9 a corner | |
+| mode_change | one 84 ns transient, three power-downs and a test-mode strobe | 101 to 104 a corner (tt, ss) | 2 min a corner |
 | core_sense (`signoff/core.toml`) | two 4 ns transients, core alone | about 5 a corner | |
 
-The extracted core makes every testbench of the read path slower than on the schematic. The pattern testbench takes up to twice its share, the access testbench up to three times, the slowest offset samples 1.7 times, the wake testbench 1.2 times and the mode-change testbench 1.4 times. The aggressor testbench stays inside its 5 minutes. The spec checks took 25 minutes on 8 cores, so CI, with the planted faults and the core's configuration, is over the 30 minute aim.
+The extracted core makes every testbench of the read path slower than on the schematic. Three testbenches are over their share: the pattern testbench by up to 47%, the access testbench by up to 65% and the slowest offset samples by up to 39%. The whole of CI took 1295 s (spec checks 1041 s, planted circuit fault 228 s, the drawn core's configuration under a minute), inside the 30 minute aim. The same run gave every figure of the results table above.
 
 ## Open items
 
