@@ -63,6 +63,24 @@ proc sense_amp::device {generator name u y parameters} {
     select clear
 }
 
+# Kit device turned a quarter, gate running across, centre of its gate at (u, y)
+proc sense_amp::device_turned {generator name u y parameters} {
+    variable axis
+    draw::device $generator $name -100 -100 $parameters
+    select cell $name
+    clockwise 90
+    lassign [draw::selected_box] x1 y1 x2 y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    select area [expr {[string match *pfet* $generator] ? "pfet" : "nfet"}]
+    lassign [draw::selected_box] g1 h1 g2 h2
+    select clear
+    select cell $name
+    set dx [format %.3f [expr {$axis+$u-($g1+$g2)/2.0}]]
+    set dy [format %.3f [expr {$y-($h1+$h2)/2.0}]]
+    move ${dx}um ${dy}um
+    select clear
+}
+
 proc sense_amp::device_pair {generator name u y parameters} {
     device $generator ${name}_left [expr {-$u}] $y $parameters
     device $generator ${name}_right $u $y $parameters
@@ -241,10 +259,25 @@ proc sense_amp::lower {} {
     pair m1 4.205 1.3 4.435 2.56
 
     # VDDP rail on the N-tap strip
+    # The strip is split at the axis, so PRE_B can pass under the rail on li.
     rect nwell -5.95 0.72 5.95 3.8
-    tap nsubdiff nsc -5.5 0.9 5.5 1.4
-    rect mcon -5.3 1.065 5.3 1.235
+    tap nsubdiff nsc -5.5 0.9 -0.35 1.4
+    tap nsubdiff nsc 0.35 0.9 5.5 1.4
+    pair mcon 0.5 1.065 5.3 1.235
     rect m1 -5.6 0.85 5.6 1.45
+
+    # latch-node precharge
+    # The pair sits between the loads right under the spine ends, so each
+    # drain joins its node with a short stub and no new track.
+    device_turned sky130_fd_pr__pfet_01v8 precharge_left -0.45 3.25 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0}
+    device_turned sky130_fd_pr__pfet_01v8 precharge_right 0.45 3.25 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0}
+    wire_pair m1 0.2 0.45 3.465 0.45 4.1
+    wire_pair m1 0.2 0.45 3.035 0.45 1.15
+    rect poly -0.2 3.175 0.2 3.325
+    rect poly -0.075 2.55 0.075 3.325
+    rect poly -0.165 2.385 0.165 2.715
+    rect pc -0.085 2.465 0.085 2.635
+    rect li -0.085 0.3 0.085 2.715
 
     # inner node tracks
     # From the bottom: the node's own pair (sn left, snb right), a VSS
@@ -319,12 +352,14 @@ proc draw_sense_amp {} {
     sense_amp::via m1-m2 -5.21 20.79
     sense_amp::via m1-m2 0 1.15
     sense_amp::via m1-m2 -5.5 8.55
+    sense_amp::via li-m1 0 0.3
+    sense_amp::via m1-m2 0 0.3
     set pins {}
     foreach {name u y} {
         DL -6.2 21.6  DLB 6.2 21.6  VSUB -5.21 20.79
         SUBA -6.85 15.67  SUBB 6.85 14.47
         VSS -5.5 8.55  SAE 0 5.9  VDDP 0 1.15
-        OUTB -3.88 0.3  OUT 3.88 0.3
+        OUTB -3.88 0.3  OUT 3.88 0.3  PRE_B 0 0.3
     } {
         dict set pins $name [sense_amp::pin $name $u $y]
     }

@@ -28,6 +28,12 @@ Gating SAE costs little elsewhere. In scratch runs of the access testbench the s
 
 In power-down PDC turns on the wordline clamps, but a row driver that is still driving its wordline wins. In the write case at ss WL61 sat near 0.5 V until CLK fell, and the driver and the clamp drew current from VDDP with the header off. VDDP fell to 89.5% of VDD at tt and 93.3% at ss during that power-down (`vddp_pd_min_pct`), the bitline restore from the decoupling included. No check fails, because the written cell may take either value and every other wordline stays off, so the row driver is left as it is.
 
+## Latch reset through the bitlines on the extracted core
+
+On the extracted core all four first reads failed at ss, while tt still passed. The latch node that the last decision pulled to 0 V carries about 15 fF as drawn, against the 2 fF of the old estimate, and it was reset only through the isolation PMOS, from the data line and so from the bitline. After a power-down raised mid-read, that charge came out of BLB0 while VDDP was still settling, and at the CLK edge on RDY BLB0 sat 44 mV under BL0 (waveforms of the testbench at ss, 12:38 UTC). The read of row 63 then resolved a 1. The read after test mode failed the same way, since the column precharge is off in test mode and the strobe leaves a latch node low.
+
+The sense amplifier now has a 0.42 um PMOS on each latch node, gated by RPRE_B, which follows CLK in every mode. The latch is reset from VDDP in every low phase and draws nothing from the bitlines. With the two devices added to the extracted netlist all four reads passed at ss, and the drawn version is in the figures of the README. RPRE_B gains about 4 fF (the two gates and an estimated 3 fF of route to the core), about 13 fJ a read.
+
 ## Figures
 
 From `signoff sim signoff/readpath.toml mode_change --corner tt --samples 0 --out build/scr/mc_tt` and the same at ss, on revision fc69375 with SAE gated by READ (uncommitted at the time, 2026-12-25).
