@@ -19,8 +19,11 @@ XPB snb sn VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.41 as=0.41 pd=3.54
 * latch-node precharge
 * Resets both latch nodes from VDDP while PRE_B is low, so the latch no
 * longer draws its reset charge from the bitlines through the data lines.
-XPRA sn PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
-XPRB snb PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.11 pd=1.38 ps=1.38
+* The SAE-gated device keeps it off until SAE has fallen, so it never fights the latch.
+XPRA sn PRE_B pra VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.06 pd=1.38 ps=0.69
+XPSA pra SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.11 pd=0.69 ps=1.38
+XPRB snb PRE_B prb VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.06 pd=1.38 ps=0.69
+XPSB prb SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.11 pd=0.69 ps=1.38
 
 * tail
 XT tail SAE VSS VSUB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54

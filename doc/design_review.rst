@@ -302,5 +302,5 @@ The drawn core was reviewed on its extraction, by comparing every readpath testb
    * - 40
      - On the extracted core the latch node that the last decision pulled low (about 15 fF) was reset only through the isolation PMOS from the data line and bitline. At ss the first reads after a power-down raised mid-read, and the read after test mode, found BL0 and BLB0 still 44 mV apart at the CLK edge and resolved wrong (0 of 4 mode-change reads).
      - blocks mode_change_reads at ss
-     - A 0.42 um PMOS on each latch node, gated by RPRE_B, resets the latch from VDDP in every low phase. RPRE_B gains about 4 fF, about 13 fJ a read.
+     - Two 0.42 um PMOS in series on each latch node, gated by RPRE_B and by SAE, reset the latch from VDDP in every low phase once SAE has fallen. Without the SAE device the reset fought the latch for the overlap of the two edges, 40 fJ a read. The read costs about 24 fJ more than before (1.037 pJ at tt).
      - mode-change bench at tt and ss

@@ -267,17 +267,44 @@ proc sense_amp::lower {} {
     rect m1 -5.6 0.85 5.6 1.45
 
     # latch-node precharge
-    # The pair sits between the loads right under the spine ends, so each
-    # drain joins its node with a short stub and no new track.
-    device_turned sky130_fd_pr__pfet_01v8 precharge_left -0.45 3.25 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0}
-    device_turned sky130_fd_pr__pfet_01v8 precharge_right 0.45 3.25 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0}
+    # Each stack is drawn by hand, drain on top, then the PRE_B gate, the
+    # SAE gate and the VDDP source, right under the spine ends. PRE_B is
+    # contacted above its bar and runs down the axis on li, stepping left
+    # around the SAE contact. SAE is contacted below its bar and runs up the
+    # axis on metal 1, under both crossing tracks so they stay balanced.
+    pair pdiff 0.24 2.53 0.66 3.61
+    pair pfet 0.24 3.175 0.66 3.325
+    pair pfet 0.24 2.815 0.66 2.965
+    pair poly 0.66 3.175 0.79 3.325
+    pair poly 0.66 2.815 0.79 2.965
+    foreach {y1 y2} {3.38 3.55  2.59 2.76} {
+        pair pdiffc 0.365 $y1 0.535 $y2
+        pair li 0.365 [expr {$y1-0.08}] 0.535 [expr {$y2+0.08}]
+        pair mcon 0.365 $y1 0.535 $y2
+        pair m1 0.335 [expr {$y1-0.06}] 0.565 [expr {$y2+0.06}]
+    }
     wire_pair m1 0.2 0.45 3.465 0.45 4.1
-    wire_pair m1 0.2 0.45 3.035 0.45 1.15
-    rect poly -0.2 3.175 0.2 3.325
-    rect poly -0.075 2.55 0.075 3.325
-    rect poly -0.165 2.385 0.165 2.715
-    rect pc -0.085 2.465 0.085 2.635
-    rect li -0.085 0.3 0.085 2.715
+    pair m1 0.485 1.15 0.625 2.82
+
+    # PRE_B gates
+    rect poly -0.24 3.175 0.24 3.325
+    rect poly -0.075 3.325 0.075 3.72
+    rect poly -0.135 3.72 0.135 4.05
+    rect pc -0.085 3.8 0.085 3.97
+    rect li -0.085 2.485 0.085 4.05
+    rect li -0.195 1.645 -0.025 2.655
+    rect li -0.085 0.3 0.085 1.815
+
+    # SAE gates
+    rect poly -0.24 2.815 0.24 2.965
+    rect poly 0.015 2.315 0.165 2.815
+    rect poly 0.015 1.985 0.365 2.315
+    rect pc 0.145 2.065 0.315 2.235
+    rect li 0.145 1.985 0.315 2.315
+    rect mcon 0.145 2.065 0.315 2.235
+    rect m1 -0.07 2.005 0.345 2.295
+    rect m1 -0.07 2.005 0.07 6.75
+    via m1-m2 0 5.9
 
     # inner node tracks
     # From the bottom: the node's own pair (sn left, snb right), a VSS
@@ -291,13 +318,13 @@ proc sense_amp::lower {} {
     wire m2 0.2 -1.8 7.15 1.8 7.15
 
     # shields along the spines
-    # VSS strips run between the spines and between each spine and the gate
-    # stub of the far load. The piece over the ring is tied to the substrate,
+    # VSS strips run between the spines above SAE and between each spine and
+    # the gate stub of the far load. The piece over the ring is tied to the substrate,
     # like the one between the stubs above row one.
-    rect m1 -0.1 4.45 0.1 8.3
+    rect m1 -0.1 6.95 0.1 8.3
     rect m2 -0.07 7.15 0.07 8.75
     rect m2 -0.07 9.05 0.07 10.1
-    foreach y {4.7 7.15 8.55 9.35} {
+    foreach y {7.15 8.55 9.35} {
         via m1-m2 0 $y
     }
     pair m1 0.905 4.7 1.045 7.15

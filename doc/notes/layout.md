@@ -43,4 +43,4 @@ With the core as it is now, every read of the access testbench passes at every c
 
 The read energy is 1.013 pJ at tt (energy design note). A compact drawing of the sense amplifier, with the tail under the pair and no shields, cut its switched wiring from 35.1 to 29.0 fF, but the sn-snb coupling rose to 3.0 fF and the read would have saved only about 9 fJ, so it was not adopted.
 
-At ss the mode-change testbench's first reads after a power-down, and its read after test mode left 0.6 ns before CLK, first came back wrong: the latch node that the last decision pulled low was reset only from the bitline, through the data line, and the bitlines were still 44 mV apart at the next CLK edge. A PMOS on each latch node, gated by RPRE_B, now resets the latch from VDDP (mode-change note). It sits between the two loads in the PMOS row, turned so its gate runs across, and adds about 0.21 fF to each latch node. Its gate leaves on li under the VDDP rail to a met2 pad on the bottom edge, on the mirror axis. A route from above must reach that pad on met3, because the VDDP drop runs down the axis on met4.
+At ss the mode-change testbench's first reads after a power-down, and its read after test mode left 0.6 ns before CLK, first came back wrong: the latch node that the last decision pulled low was reset only from the bitline, through the data line, and the bitlines were still 44 mV apart at the next CLK edge. Two PMOS in series on each latch node, gated by RPRE_B and SAE, now reset the latch from VDDP (mode-change note). Each pair is one diffusion with two gates, between the two loads in the PMOS row. PRE_B leaves on li under the VDDP rail to a met2 pad on the bottom edge, on the mirror axis, and SAE reaches the stacks on a met1 strip up the axis, which replaces part of the VSS shield between the spines and passes under both crossings alike. The latch nodes stay within 0.04 fF of each other. A route to the PRE_B pad from above must stay on met3, because the VDDP drop runs down the axis on met4.

@@ -32,7 +32,7 @@ In power-down PDC turns on the wordline clamps, but a row driver that is still d
 
 On the extracted core all four first reads failed at ss, while tt still passed. The latch node that the last decision pulled to 0 V carries about 15 fF as drawn, against the 2 fF of the old estimate, and it was reset only through the isolation PMOS, from the data line and so from the bitline. After a power-down raised mid-read, that charge came out of BLB0 while VDDP was still settling, and at the CLK edge on RDY BLB0 sat 44 mV under BL0 (waveforms of the testbench at ss, 12:38 UTC). The read of row 63 then resolved a 1. The read after test mode failed the same way, since the column precharge is off in test mode and the strobe leaves a latch node low.
 
-The sense amplifier now has a 0.42 um PMOS on each latch node, gated by RPRE_B, which follows CLK in every mode. The latch is reset from VDDP in every low phase and draws nothing from the bitlines. With the two devices added to the extracted netlist all four reads passed at ss, and the drawn version is in the figures of the README. RPRE_B gains about 4 fF (the two gates and an estimated 3 fF of route to the core), about 13 fJ a read.
+The sense amplifier now resets each latch node from VDDP through two 0.42 um PMOS in series, one gated by RPRE_B, which follows CLK in every mode, and one by SAE. The latch is reset in every low phase and draws nothing from the bitlines. A first version had the RPRE_B device alone. It fixed the reads, but RPRE_B falls a little before SAE, and for that overlap the precharge fought the latch, which still held one node low with its tail on. The read then cost 1.053 pJ at tt against 1.013 pJ. With the SAE device in series it costs 1.031 pJ with the devices added to the extracted netlist, and 1.037 pJ as drawn (access testbench at tt, 13:37, 13:45 and 13:52 UTC). The rest is the extra load on RPRE_B (two gates and an estimated 3 fF of route to the core) and on SAE (two gates and 1.4 fF of wiring). At ss all four first reads now come back right (13:52 UTC).
 
 ## Figures
 
