@@ -61,7 +61,7 @@ Cblb3 blb3 0 110f
 * column core, injector off, and the SR latch as its load
 Xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b3 pre_b2 pre_b1 pre_b0 sel_b3 sel_b2 sel_b1 sel_b0
 + sae out outb off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b
-+ off_b off_b itest vddp 0 suba subb vsub pre_b0 column_core
++ off_b off_b itest vddp 0 suba subb vsub column_core
 Itest itest 0 0
 Xlatch out outb qp vddp 0 output_latch
 Cqp qp 0 5f

@@ -42,7 +42,7 @@ Rpull_blb pull_blb blb0 1k
 * device under test, injector off
 Xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b3 pre_b2 pre_b1 pre_b0 sel_b3 sel_b2 sel_b1 sel_b0
 + sae out outb off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b off_b
-+ off_b off_b itest vddp vss vss vss vss pre_b0 column_core
++ off_b off_b itest vddp vss vss vss vss column_core
 Itest itest vss 0
 
 * SR latch inputs as load

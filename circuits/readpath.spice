@@ -72,7 +72,7 @@ XLW3 bl3 blb3 write3 dw VDDP VSS write_driver
 XCORE bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_b3 pre_b2 pre_b1 pre_b0 sel_b3 sel_b2 sel_b1 sel_b0
 + sae out outb select15_b select14_b select13_b select12_b select11_b select10_b select9_b select8_b
 + select7_b select6_b select5_b select4_b select3_b select2_b select1_b select0_b
-+ pull_bl_b pull_blb_b ITEST VDDP VSS SUBA SUBB VSUB rpre_b column_core
++ pull_bl_b pull_blb_b ITEST VDDP VSS SUBA SUBB VSUB column_core
 
 * offset test code decode
 XDEC CODE4 CODE3 CODE2 CODE1 CODE0 inj_en

@@ -1,5 +1,5 @@
 * Latch-type sense amplifier with PMOS isolation
-.subckt sense_amp DL DLB SAE OUT OUTB VDDP VSS SUBA SUBB VSUB PRE_B
+.subckt sense_amp DL DLB SAE OUT OUTB VDDP VSS SUBA SUBB VSUB
 
 * isolation
 * opens while SAE is low, so the inner nodes follow the data lines
@@ -15,15 +15,6 @@ XNB snb sn tail SUBB sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54
 * enters once the inner nodes have split, so 0.75 um2 is enough
 XPA sn snb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.41 as=0.41 pd=3.54 ps=3.54
 XPB snb sn VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.41 as=0.41 pd=3.54 ps=3.54
-
-* latch-node precharge
-* Resets both latch nodes from VDDP while PRE_B is low, so the latch no
-* longer draws its reset charge from the bitlines through the data lines.
-* The SAE-gated device keeps it off until SAE has fallen, so it never fights the latch.
-XPRA sn PRE_B pra VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.06 pd=1.38 ps=0.69
-XPSA pra SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.11 pd=0.69 ps=1.38
-XPRB snb PRE_B prb VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.11 as=0.06 pd=1.38 ps=0.69
-XPSB prb SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.11 pd=0.69 ps=1.38
 
 * tail
 XT tail SAE VSS VSUB sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54

@@ -300,7 +300,7 @@ The drawn core was reviewed on its extraction, by comparing every readpath testb
      - Every run after the first starts from the same offset, and each network has its own baseline run from there.
      - aggressor bench
    * - 40
-     - On the extracted core the latch node that the last decision pulled low (about 15 fF) was reset only through the isolation PMOS from the data line and bitline. At ss the first reads after a power-down raised mid-read, and the read after test mode, found BL0 and BLB0 still 44 mV apart at the CLK edge and resolved wrong (0 of 4 mode-change reads).
+     - On the extracted core the latch node that the last decision pulled low (about 15 fF) is reset only through the isolation PMOS from the data line and bitline. At ss the first reads after a power-down raised mid-read, and the read after test mode, find BL0 and BLB0 still 44 mV apart at the CLK edge and resolve wrong (0 of 4 mode-change reads).
      - blocks mode_change_reads at ss
-     - Two 0.42 um PMOS in series on each latch node, gated by RPRE_B and by SAE, reset the latch from VDDP in every low phase once SAE has fallen. Without the SAE device the reset fought the latch for the overlap of the two edges, 40 fJ a read. The read costs about 24 fJ more than before (1.037 pJ at tt).
-     - mode-change bench at tt and ss
+     - Open. A precharge of the latch nodes from VDDP (two PMOS in series, gated by RPRE_B and SAE) fixed the reads, but the nodes then kicked the bitlines at every CLK edge, which took the sequencer's error to 3.125 mV and the known step to 1.49 of its prediction, so it was taken out. An equalizer between the latch nodes is next.
+     - mode-change bench at tt and ss (pending row)

@@ -155,7 +155,6 @@ foreach column {0 1 2 3} {
 foreach name {SAE OUT OUTB VSS SUBA SUBB VSUB} {
     core::port $name sense
 }
-core::port RPRE_B sense PRE_B
 for {set k 0} {$k < 16} {incr k} {
     core::port SELECT${k}_B taps
 }

@@ -63,24 +63,6 @@ proc sense_amp::device {generator name u y parameters} {
     select clear
 }
 
-# Kit device turned a quarter, gate running across, centre of its gate at (u, y)
-proc sense_amp::device_turned {generator name u y parameters} {
-    variable axis
-    draw::device $generator $name -100 -100 $parameters
-    select cell $name
-    clockwise 90
-    lassign [draw::selected_box] x1 y1 x2 y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    select area [expr {[string match *pfet* $generator] ? "pfet" : "nfet"}]
-    lassign [draw::selected_box] g1 h1 g2 h2
-    select clear
-    select cell $name
-    set dx [format %.3f [expr {$axis+$u-($g1+$g2)/2.0}]]
-    set dy [format %.3f [expr {$y-($h1+$h2)/2.0}]]
-    move ${dx}um ${dy}um
-    select clear
-}
-
 proc sense_amp::device_pair {generator name u y parameters} {
     device $generator ${name}_left [expr {-$u}] $y $parameters
     device $generator ${name}_right $u $y $parameters
@@ -259,52 +241,10 @@ proc sense_amp::lower {} {
     pair m1 4.205 1.3 4.435 2.56
 
     # VDDP rail on the N-tap strip
-    # The strip is split at the axis, so PRE_B can pass under the rail on li.
     rect nwell -5.95 0.72 5.95 3.8
-    tap nsubdiff nsc -5.5 0.9 -0.35 1.4
-    tap nsubdiff nsc 0.35 0.9 5.5 1.4
-    pair mcon 0.5 1.065 5.3 1.235
+    tap nsubdiff nsc -5.5 0.9 5.5 1.4
+    rect mcon -5.3 1.065 5.3 1.235
     rect m1 -5.6 0.85 5.6 1.45
-
-    # latch-node precharge
-    # Each stack is drawn by hand, drain on top, then the PRE_B gate, the
-    # SAE gate and the VDDP source, right under the spine ends. PRE_B is
-    # contacted above its bar and runs down the axis on li, stepping left
-    # around the SAE contact. SAE is contacted below its bar and runs up the
-    # axis on metal 1, under both crossing tracks so they stay balanced.
-    pair pdiff 0.24 2.53 0.66 3.61
-    pair pfet 0.24 3.175 0.66 3.325
-    pair pfet 0.24 2.815 0.66 2.965
-    pair poly 0.66 3.175 0.79 3.325
-    pair poly 0.66 2.815 0.79 2.965
-    foreach {y1 y2} {3.38 3.55  2.59 2.76} {
-        pair pdiffc 0.365 $y1 0.535 $y2
-        pair li 0.365 [expr {$y1-0.08}] 0.535 [expr {$y2+0.08}]
-        pair mcon 0.365 $y1 0.535 $y2
-        pair m1 0.335 [expr {$y1-0.06}] 0.565 [expr {$y2+0.06}]
-    }
-    wire_pair m1 0.2 0.45 3.465 0.45 4.1
-    pair m1 0.485 1.15 0.625 2.82
-
-    # PRE_B gates
-    rect poly -0.24 3.175 0.24 3.325
-    rect poly -0.075 3.325 0.075 3.72
-    rect poly -0.135 3.72 0.135 4.05
-    rect pc -0.085 3.8 0.085 3.97
-    rect li -0.085 2.485 0.085 4.05
-    rect li -0.195 1.645 -0.025 2.655
-    rect li -0.085 0.3 0.085 1.815
-
-    # SAE gates
-    rect poly -0.24 2.815 0.24 2.965
-    rect poly 0.015 2.315 0.165 2.815
-    rect poly 0.015 1.985 0.365 2.315
-    rect pc 0.145 2.065 0.315 2.235
-    rect li 0.145 1.985 0.315 2.315
-    rect mcon 0.145 2.065 0.315 2.235
-    rect m1 -0.07 2.005 0.345 2.295
-    rect m1 -0.07 2.005 0.07 6.75
-    via m1-m2 0 5.9
 
     # inner node tracks
     # From the bottom: the node's own pair (sn left, snb right), a VSS
@@ -318,13 +258,13 @@ proc sense_amp::lower {} {
     wire m2 0.2 -1.8 7.15 1.8 7.15
 
     # shields along the spines
-    # VSS strips run between the spines above SAE and between each spine and
-    # the gate stub of the far load. The piece over the ring is tied to the substrate,
+    # VSS strips run between the spines and between each spine and the gate
+    # stub of the far load. The piece over the ring is tied to the substrate,
     # like the one between the stubs above row one.
-    rect m1 -0.1 6.95 0.1 8.3
+    rect m1 -0.1 4.45 0.1 8.3
     rect m2 -0.07 7.15 0.07 8.75
     rect m2 -0.07 9.05 0.07 10.1
-    foreach y {7.15 8.55 9.35} {
+    foreach y {4.7 7.15 8.55 9.35} {
         via m1-m2 0 $y
     }
     pair m1 0.905 4.7 1.045 7.15
@@ -379,14 +319,12 @@ proc draw_sense_amp {} {
     sense_amp::via m1-m2 -5.21 20.79
     sense_amp::via m1-m2 0 1.15
     sense_amp::via m1-m2 -5.5 8.55
-    sense_amp::via li-m1 0 0.3
-    sense_amp::via m1-m2 0 0.3
     set pins {}
     foreach {name u y} {
         DL -6.2 21.6  DLB 6.2 21.6  VSUB -5.21 20.79
         SUBA -6.85 15.67  SUBB 6.85 14.47
         VSS -5.5 8.55  SAE 0 5.9  VDDP 0 1.15
-        OUTB -3.88 0.3  OUT 3.88 0.3  PRE_B 0 0.3
+        OUTB -3.88 0.3  OUT 3.88 0.3
     } {
         dict set pins $name [sense_amp::pin $name $u $y]
     }

@@ -51,7 +51,7 @@ Three changes were tried on the drawing:
 2. The latch's inner nodes were shielded from each other. Their coupling fell from 3.76 to 1.58 fF, but each node gained about 3 fF to ground, so the energy did not move.
 3. A compact drawing of the sense amplifier, with the tail under the pair and the shields removed, cut the sense amplifier's switched wiring from 35.1 to 29.0 fF, but the sn-snb coupling rose to 3.0 fF and the read would have saved only about 9 fJ. It was not adopted.
 
-Since then the latch nodes gained a precharge from VDDP (mode-change note), which the first reads after a wake at ss need. It adds about 24 fJ, and the read now takes 1.037 pJ at tt. The row stays open in `signoff/pending`. The next step is to redraw the sense amplifier's lower half right under the ring, with the tail inside it, and to look again at the timed lines in control, the largest periphery group.
+The row stays open in `signoff/pending`. The next step is to redraw the sense amplifier's lower half right under the ring, with the tail inside it, and to look again at the timed lines in control, the largest periphery group.
 
 ## Where it still goes
 

@@ -43,4 +43,4 @@ With the core as it is now, every read of the access testbench passes at every c
 
 The read energy is 1.013 pJ at tt (energy design note). A compact drawing of the sense amplifier, with the tail under the pair and no shields, cut its switched wiring from 35.1 to 29.0 fF, but the sn-snb coupling rose to 3.0 fF and the read would have saved only about 9 fJ, so it was not adopted.
 
-At ss the mode-change testbench's first reads after a power-down, and its read after test mode left 0.6 ns before CLK, first came back wrong: the latch node that the last decision pulled low was reset only from the bitline, through the data line, and the bitlines were still 44 mV apart at the next CLK edge. Two PMOS in series on each latch node, gated by RPRE_B and SAE, now reset the latch from VDDP (mode-change note). Each pair is one diffusion with two gates, between the two loads in the PMOS row. PRE_B leaves on li under the VDDP rail to a met2 pad on the bottom edge, on the mirror axis, and SAE reaches the stacks on a met1 strip up the axis, which replaces part of the VSS shield between the spines and passes under both crossings alike. The latch nodes stay within 0.04 fF of each other. A route to the PRE_B pad from above must stay on met3, because the VDDP drop runs down the axis on met4.
+At ss the mode-change testbench's first reads after a power-down, and its read after test mode left 0.6 ns before CLK, all came back wrong. The waveforms of the first case show why. A power-down raised during the read of row 62 leaves one latch node at 0 V. After the wake that node is recharged through the isolation PMOS and the data line from BLB0, about 15 fF from 0 V against the 2 fF of the old estimate. BLB0 then recovers slowly through the precharge from VDDP while VDDP itself is still settling, and at the CLK edge on RDY it sits 44 mV under BL0. The read of row 63 pulls BL0 down, but the latch node on that side lags its data line, and the latch resolves a 1. RBLOK, which holds RDY back until the replica bitline is precharged, no longer tracks this recovery. The read after test mode fails the same way, because the strobe leaves a latch node low and the column precharge is off in test mode. A precharge of each latch node from VDDP, through two PMOS in series gated by RPRE_B and SAE, was drawn and tried (mode-change note). It fixed the four reads at ss but moved the sequencer's error and the aggressor's known step out of their rows, so it was taken out. An equalizer between the latch nodes, or a slower replica precharge for RDY, is next. Either way the datasheet needs a setup time from the fall of TM to CLK.

@@ -30,9 +30,9 @@ In power-down PDC turns on the wordline clamps, but a row driver that is still d
 
 ## Latch reset through the bitlines on the extracted core
 
-On the extracted core all four first reads failed at ss, while tt still passed. The latch node that the last decision pulled to 0 V carries about 15 fF as drawn, against the 2 fF of the old estimate, and it was reset only through the isolation PMOS, from the data line and so from the bitline. After a power-down raised mid-read, that charge came out of BLB0 while VDDP was still settling, and at the CLK edge on RDY BLB0 sat 44 mV under BL0 (waveforms of the testbench at ss, 12:38 UTC). The read of row 63 then resolved a 1. The read after test mode failed the same way, since the column precharge is off in test mode and the strobe leaves a latch node low.
+On the extracted core all four first reads fail at ss, while tt still passes. The latch node that the last decision pulled to 0 V carries about 15 fF as drawn, against the 2 fF of the old estimate, and it is reset only through the isolation PMOS, from the data line and so from the bitline. After a power-down raised mid-read, that charge comes out of BLB0 while VDDP is still settling, and at the CLK edge on RDY BLB0 sits 44 mV under BL0 (waveforms of the testbench at ss, 12:38 UTC). The read of row 63 then resolves a 1. The read after test mode fails the same way, since the column precharge is off in test mode and the strobe leaves a latch node low.
 
-The sense amplifier now resets each latch node from VDDP through two 0.42 um PMOS in series, one gated by RPRE_B, which follows CLK in every mode, and one by SAE. The latch is reset in every low phase and draws nothing from the bitlines. A first version had the RPRE_B device alone. It fixed the reads, but RPRE_B falls a little before SAE, and for that overlap the precharge fought the latch, which still held one node low with its tail on. The read then cost 1.053 pJ at tt against 1.013 pJ. With the SAE device in series it costs 1.031 pJ with the devices added to the extracted netlist, and 1.037 pJ as drawn (access testbench at tt, 13:37, 13:45 and 13:52 UTC). The rest is the extra load on RPRE_B (two gates and an estimated 3 fF of route to the core) and on SAE (two gates and 1.4 fF of wiring). At ss all four first reads now come back right (13:52 UTC).
+A precharge of each latch node from VDDP was tried. The first version, one 0.42 um PMOS a node gated by RPRE_B, fixed all four reads at ss, but RPRE_B falls a little before SAE, and for that overlap the precharge fought the latch, which still held one node low with its tail on. The read took 1.053 pJ at tt against 1.013 pJ. A second PMOS in series, gated by SAE, removed the fight (1.037 pJ as drawn, all four reads right at ss). CI on revision d6e50fe then failed two other rows. At every CLK edge the latch nodes, now held at VDDP, fall to their data lines and kick the bitlines. In test mode the pulled bitline sits behind up to 10 kohm and had not recovered by SAE, so the sequencer's error reached 3.125 mV on one sample. In the aggressor testbench the known step moved the offset by 1.49 times its prediction. The precharge was taken out, and the row stands in `signoff/pending`. An equalizer between the two latch nodes would reset them without favouring either bitline, and is the next attempt.
 
 ## Figures
 
