@@ -2,7 +2,7 @@ Vilsa access bench: both Q edges, energy by kind of cycle, read against an appli
 .include circuits/column.spice
 .include circuits/readpath.spice
 
-.param offset_target=40m body_step=20m body_ratio=0.25
+.param offset_target=40m probe_step=20m body_ratio=0.25
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -57,24 +57,9 @@ Xflop low q 0 0 vflop vflop q_flop sky130_fd_sc_hd__dfxtp_1
 Vflop vflop 0 {vdd}
 
 * Body-effect prediction
-* Copies of one latch NMOS half where regeneration starts: gate and drain at
-* the bitline level, source at the tail (0 V). The body body_step above and
-* below the source moves the drain current by gmb x 2 body_step, and a 1 mV
-* gate step by gm x 1 mV. The control block takes gmb/gm from an operating
-* point into body_ratio before the transient. The aggressor bench's known step
-* uses the same point.
-Vlevel level 0 {vdd - 0.1}
-Vlevel_up level_up 0 {vdd - 0.1 + 1m}
-Vbody_up body_up 0 {body_step}
-Vbody_down body_down 0 {-body_step}
-Vdrain_base drain_base 0 {vdd - 0.1}
-Vdrain_up drain_up 0 {vdd - 0.1}
-Vdrain_down drain_down 0 {vdd - 0.1}
-Vdrain_gate drain_gate 0 {vdd - 0.1}
-Xhalf_base drain_base level 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xhalf_up drain_up level 0 body_up sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xhalf_down drain_down level 0 body_down sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xhalf_gate drain_gate level_up 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
+* The control block takes gmb/gm from an operating point into body_ratio
+* before the transient. The aggressor bench's known step uses the same point.
+.include benches/latch_body_effect.inc
 
 * Offset bias
 * SUBA - SUBB = offset_target / (gmb/gm), half on each side, so the pair

@@ -88,6 +88,16 @@ proc write_text {path text} {
     close $channel
 }
 
+# bodies of a TOML array of tables ([[name]]), each up to the next header
+proc table_blocks {toml name} {
+    set blocks {}
+    foreach block [lrange [split [regsub -all "\n\\\[\\\[$name\\\]\\\]" "\n$toml" "\x01"] "\x01"] 1 end] {
+        regsub {\n\[.*$} $block {} block
+        lappend blocks $block
+    }
+    return $blocks
+}
+
 # SPICE lines with continuations joined
 proc logical_lines {text} {
     set lines {}
@@ -162,8 +172,7 @@ if {![regexp {\ncells\s*=\s*\[([^\]]*)\]} $toml -> cell_list]} {fail "$config ha
 set cells [regexp -all -inline {[A-Za-z0-9_]+} [regsub -all {"} $cell_list " "]]
 if {![regexp -line {^\s*schematic\s*=\s*"([^"]*)"} $toml -> schematic]} {fail "$config has no schematic"}
 set bench_block ""
-foreach block [lrange [split [regsub -all {\n\[\[bench\]\]} "\n$toml" "\x01"] "\x01"] 1 end] {
-    regsub {\n\[.*$} $block {} block
+foreach block [table_blocks $toml bench] {
     if {[regexp -line "^\\s*name\\s*=\\s*\"$bench\"" $block]} {set bench_block $block}
 }
 if {$bench_block eq ""} {fail "$config has no bench $bench"}
@@ -173,8 +182,7 @@ regexp {\n(\[spice\]\n.*?)(\n\[|$)} $toml -> spice_block
 
 # drawn cells are simulated from their extraction, as signoff does
 set extracted {}
-foreach block [lrange [split [regsub -all {\n\[\[cell\]\]} "\n$toml" "\x01"] "\x01"] 1 end] {
-    regsub {\n\[.*$} $block {} block
+foreach block [table_blocks $toml cell] {
     if {[regexp -line {^\s*name\s*=\s*"([^"]*)"} $block -> cell] && [regexp -line {^\s*layout\s*=} $block]} {
         if {[catch {exec signoff extract $config $cell 2>@1} message]} {fail "signoff extract $cell: $message"}
         dict set extracted [string map [list "{cell}" $cell] $schematic] build/extracted/$cell.spice

@@ -43,10 +43,7 @@ proc bitline_columns::pfet {name x y width {options {}}} {
 # met2 pad with its port label
 proc bitline_columns::pad {name x y} {
     variable pad_size
-    set half [expr {$pad_size/2.0}]
-    draw::rect m2 [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
-    draw::pin $name m2 [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
-    lmap value [list $x $y] {expr {round($value*200.0)/200.0}}
+    draw::pad $name $x $y $pad_size
 }
 
 # N-tap strip under a met1 rail

@@ -90,9 +90,7 @@ proc core::route {net width from to jog} {
 # top-level port on the block's own pin pad
 proc core::port {name block {pin ""}} {
     if {$pin eq ""} {set pin $name}
-    lassign [core::pin $block $pin] x y
-    draw::rect m2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    draw::pin $name m2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    draw::pad $name {*}[core::pin $block $pin] 0.5
 }
 
 snap internal

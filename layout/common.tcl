@@ -8,11 +8,6 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc draw::erase_rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    erase $layer
-}
-
 # Contact cuts with their landing pads
 # Magic paints a contact as the cut plus its minimum surround, so each pad is
 # painted wider on both of its layers to meet the one-direction enclosures and
@@ -62,6 +57,15 @@ proc draw::pin {name layer x1 y1 x2 y2 {class inout}} {
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
     port class $class
+}
+
+# Square met2 pad labelled as a port, centred on (x, y)
+# Returns the centre on the 5 nm grid.
+proc draw::pad {name x y size} {
+    set half [expr {$size/2.0}]
+    draw::rect m2 [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+    draw::pin $name m2 [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+    lmap value [list $x $y] {expr {round($value*200.0)/200.0}}
 }
 
 # Kit device from its generator, lower left corner at (x, y)

@@ -79,11 +79,7 @@ proc sense_amp::tap {diffusion contact u1 y1 u2 y2} {
 # Port pad on metal 2; returns its centre in cell coordinates
 proc sense_amp::pin {name u y} {
     variable axis
-    set half 0.3
-    rect m2 [expr {$u-$half}] [expr {$y-$half}] [expr {$u+$half}] [expr {$y+$half}]
-    set x [expr {$axis+$u}]
-    draw::pin $name m2 [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
-    return [list [format %.3f $x] [format %.3f $y]]
+    draw::pad $name [expr {$axis+$u}] $y 0.6
 }
 
 # Latch NMOS pair, common centroid over two rows

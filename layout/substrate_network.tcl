@@ -199,21 +199,6 @@ set y_spans [lmap share $y_shares {expr {[lindex $share 1] - [lindex $share 0]}}
 set columns [llength $x_lines]
 set rows [llength $y_lines]
 
-# node under a point, and the cell around a node
-proc nearest {lines value} {
-    set best 0
-    set distance 1e9
-    set k 0
-    foreach line $lines {
-        if {abs($line-$value) < $distance} {
-            set distance [expr {abs($line-$value)}]
-            set best $k
-        }
-        incr k
-    }
-    return $best
-}
-
 # Writer
 set out {}
 proc emit {line} {

@@ -35,9 +35,7 @@ proc tap_injector::tap_x {k} {
 
 # met2 pad under a port label, returns its centre
 proc tap_injector::pad {name x y} {
-    draw::rect m2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    draw::pin $name m2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    return [list [format %.3f $x] [format %.3f $y]]
+    draw::pad $name $x $y 0.5
 }
 
 # One string of 18 segments, dummies at both ends, bottom edge at y
