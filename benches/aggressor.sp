@@ -2,7 +2,7 @@ Vilsa aggressor bench: offset shift from a logic edge through the substrate mesh
 .include benches/substrate_network.spice
 
 .param ring=1 side=0 level_before=0 level_after=0 agg_delay=10n
-.param start=0 body_step=0 sae_on=1 sweep=0
+.param start=0 body_step=0 sae_on=1 sweep=0 bounce=0
 
 * supplies
 Vvddp vddp 0 {vdd}
@@ -76,29 +76,18 @@ Vbody_b mesh_b subb {body_step/2}
 * Logic edge
 * A quarter of the block's gates switch together, through their summed output
 * resistance (about 5 kohm each for an hd gate, 200 in parallel), once a read,
-* and back 2 ns later. Each edge bounces the logic's VSS by 50 mV for 0.3 ns.
+* and back 2 ns later. Each edge bounces the logic's VSS by 50 mV for 0.3 ns,
+* and runs with no edge have no bounce either.
 Vagg agg_source 0 pulse({level_before} {level_after} {agg_delay} 80p 80p 1.92n 4n)
 Ragg agg_source agg 25
-Vbounce_edge bounce 0 pulse(0 50m {agg_delay} 150p 150p 0 4n)
-Vbounce_back logic_vss bounce pulse(0 50m {agg_delay + 2n} 150p 150p 0 4n)
+Vbounce_edge bounce 0 pulse(0 {bounce} {agg_delay} 150p 150p 0 4n)
+Vbounce_back logic_vss bounce pulse(0 {bounce} {agg_delay + 2n} 150p 150p 0 4n)
 
 * Body-effect prediction
-* Copies of one latch NMOS half where regeneration starts: gate and drain at
-* the bitline level, source at the tail (0 V). The body 10 mV above and below
-* the source moves the drain current by gmb x 20 mV, and a 1 mV gate step by gm
-* x 1 mV, so their ratio is the threshold shift of a 20 mV differential step.
-Vlevel level 0 {vdd - 0.1}
-Vlevel_up level_up 0 {vdd - 0.1 + 1m}
-Vbody_up body_up 0 10m
-Vbody_down body_down 0 -10m
-Vdrain_base drain_base 0 {vdd - 0.1}
-Vdrain_up drain_up 0 {vdd - 0.1}
-Vdrain_down drain_down 0 {vdd - 0.1}
-Vdrain_gate drain_gate 0 {vdd - 0.1}
-Xhalf_base drain_base level 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xhalf_up drain_up level 0 body_up sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xhalf_down drain_down level 0 body_down sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
-Xhalf_gate drain_gate level_up 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.81 as=0.81 pd=6.54 ps=6.54
+* The body 10 mV either side of the source gives the threshold shift of the
+* known 20 mV differential step.
+.param probe_step=10m
+.include benches/latch_body_effect.inc
 
 .ic v(state)=0
 
@@ -168,18 +157,14 @@ while run lt runs
   let side_on = (net eq 2)
   let before = vdd_level * (edge[run] lt 0)
   let after = vdd_level * (edge[run] gt 0)
-  if edge[run] eq 0
-    let after = before
-  end
+  let ground_bounce = 50e-3 * (edge[run] ne 0)
   let delay = 1e-9 + sae_delay + position[run]*1e-12 - 40e-12
-  if run eq 0
-    let delay = 10e-9
-  end
   let body = step_mv[run] * 1e-3
   alterparam ring = $&ring_on
   alterparam side = $&side_on
   alterparam level_before = $&before
   alterparam level_after = $&after
+  alterparam bounce = $&ground_bounce
   alterparam agg_delay = $&delay
   alterparam start = $&origin
   alterparam body_step = $&body
@@ -215,6 +200,7 @@ alterparam start = 0
 alterparam body_step = 0
 alterparam level_before = 0
 alterparam level_after = $&vdd_level
+alterparam bounce = 50e-3
 let delay = 1e-9 + sae_delay - 40e-12
 alterparam agg_delay = $&delay
 let slot = 0

@@ -152,7 +152,7 @@ The first cut on transistors was read as a design review (netlists, benches, and
      - The aggressor bench could not show anything. The lateral resistances to the two finger groups differed by under 1%, the halves were tied by 272 ohm, and the printed 0 and 0.25 mV were one bisection step.
      - false pass of aggressor_shift
      - ``layout/substrate_network.tcl`` types the network out from the drawn core as a mesh of the p-well sheet and a bulk slab, 2 um cells at the pair growing to 25 um, with a 100 um logic block 20 um away, a quarter of its gates switching and its ground bouncing 50 mV. Each bisection starts from the baseline's offset and ends on a 0.016 mV step, and the printed substrate peaks come from runs with the latch quiet.
-     - aggressor bench in the signoff run of 12:05 UTC on revision 7135af0 (0.0027 mV guarded, 0 mV unguarded, known step 1.08 of its prediction), and ``make aggressor-sweep`` from 11:47 UTC on the layout of revision 24ec218 (aggressor design note)
+     - aggressor bench at 14:37 UTC in the working checkout, after finding 41 (0.0014 mV guarded, 0 mV unguarded, known step 1.08 of its prediction), and ``make aggressor-sweep`` from 11:47 UTC on the layout of revision 24ec218, run before finding 41 (aggressor design note)
    * - 19
      - A write to row 63 of column 1 overwrote row 63 of column 0, because WRITE had no column term and the only write driver sat on column 0.
      - blocks function (data loss)
@@ -304,3 +304,8 @@ The drawn core was reviewed on its extraction, by comparing every readpath testb
      - blocks mode_change_reads at ss
      - Open. A precharge of the latch nodes from VDDP (two PMOS in series, gated by RPRE_B and SAE) fixed the reads, but the nodes then kicked the bitlines at every CLK edge, which took the sequencer's error to 3.125 mV and the known step to 1.49 of its prediction, so it was taken out. An equalizer between the latch nodes is next.
      - mode-change bench at tt and ss (pending row)
+   * - 41
+     - The aggressor bench bounced the logic's VSS at SAE in every run, the baselines with no edge included, so each shift left out the bounce's own effect on the offset.
+     - false figure of aggressor_shift
+     - The bounce comes with the edge only. The shifts stayed below the bisection's last step (0.0014 mV guarded, 0 unguarded at tt).
+     - aggressor bench

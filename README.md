@@ -77,9 +77,9 @@ Figures on the extracted core, with the other blocks as schematics with estimate
 | mode_change.pd_outputs_low (own row mode_change_isolation) | at least 3 | 3 | 3 | | | |
 | mode_change.reads_after_ok (own row mode_change_reads) | at least 4 | 4 | 0 (open) | | | |
 | mode_change.events_in_window (own row mode_change_events) | at least 4 | 4 | 4 | | | |
-| aggressor.shift_guarded_mv, edge 150 ps before, at and after SAE | at most 5 mV at tt | 0.0027 | | | | |
+| aggressor.shift_guarded_mv, edge 150 ps before, at and after SAE | at most 5 mV at tt | 0.0014 | | | | |
 | aggressor.shift_unguarded_mv, edge at SAE | printed | 0 | | | | |
-| aggressor.known_step_ratio (own row aggressor_known_step) | 0.8 to 1.2 | 1.083 | | | | |
+| aggressor.known_step_ratio (own row aggressor_known_step) | 0.8 to 1.2 | 1.082 | | | | |
 | aggressor.bisection_in_range (own row aggressor_in_range) | at least 1 | 1 | | | | |
 | core_sense.sense_delay_ns, core alone (own row core_sense_delay, `signoff/core.toml`) | at most 0.5 ns | 0.296 | 0.421 | 0.245 | 0.376 | 0.226 |
 | model.access_error_pct | at most 10% | not built | | | | |
@@ -87,7 +87,7 @@ Figures on the extracted core, with the other blocks as schematics with estimate
 
 The drawn core passes `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS): zero DRC errors in both decks, LVS match, extraction, its own rows at every corner, the committed substrate network equal to the one typed out from the drawing, and its planted layout fault caught by LVS.
 
-Two rows stand open in `signoff/pending`. The read energy is 1.013 pJ at tt, because the drawn sense amplifier's wiring takes about 76 fJ a read (energy design note, with the three attempts so far). At ss the first read after a power-down raised mid-read, and the read after test mode left 0.6 ns before CLK, came back wrong in all four cases: the latch node that the last decision pulled low is recharged through the data line from the bitline, and with its drawn capacitance the bitlines still differ by about 44 mV at the next CLK edge (layout design note). Every other row is met. The aggressor's shifts are all below the bisection's last step of 0.016 mV (aggressor design note). The offset sigma rose from 4.73 mV on the schematic to 5.67 mV on the extracted core, still inside the 6 mV stretch row.
+Two rows stand open in `signoff/pending`. The read energy is 1.013 pJ at tt, because the drawn sense amplifier's wiring takes about 76 fJ a read (energy design note, with the three attempts so far). At ss the first read after a power-down raised mid-read, and the read after test mode left 0.6 ns before CLK, came back wrong in all four cases: the latch node that the last decision pulled low is recharged through the data line from the bitline, and with its drawn capacitance the bitlines still differ by about 44 mV at the next CLK edge (layout design note). Every other row is met. The aggressor's shifts are all below the bisection's last step of 0.016 mV (aggressor design note). Its four rows come from `signoff sim signoff/readpath.toml aggressor --samples 0` at 14:37 UTC in the working checkout, after its baselines lost the logic's ground bounce (design review, finding 41); the run above had 0.0027 mV and 1.083. The offset sigma rose from 4.73 mV on the schematic to 5.67 mV on the extracted core, still inside the 6 mV stretch row.
 
 The crossings of the supply, temperature and passive corners (`make crossings`) were last run on the schematic, and their figures stand in the crossings design note with that run.
 

@@ -12,13 +12,15 @@ The first mesh had three bulk slabs and 5 um cells over the whole core, about 3,
 
 The testbench holds the extracted core alone, with column 0 selected, its bitlines held 100 mV under VDDP through 1 kohm from the testbench's sources, PRE_B and SAE through kit inverters, and the output latch as the load. Each offset is found in one transient of nine reads, starting from a given offset and stepping by 4 mV, then half of the last step, down to 0.016 mV, so it covers 8 mV either side.
 
-The first run finds the offset from 0. Every other run starts from that offset. A run with no edge is its network's baseline, and each shift is the run's offset less that baseline. When the first version started the edge runs from the baseline and the baseline from 0, the two took different paths through the reads and every shift came out about -0.05 mV with no edge at all.
+The first run finds the offset from 0. Every other run starts from that offset. A run with no edge is its network's baseline, and each shift is the run's offset less that baseline. When the first version started the edge runs from the baseline and the baseline from 0, the two took different paths through the reads and every shift came out about -0.05 mV with no edge at all. Until 14:30 UTC the logic's ground bounce also came in every run, baselines included, so the shifts left out the bounce's own effect. It now comes with the edge only. At tt the guarded shift went from 0.0027 to 0.0014 mV and the unguarded one stayed 0, both under the last step.
 
 A 20 mV step between SUBA and SUBB, with no edge, must move the offset by the body effect where regeneration starts (gate and drain at the bitline level, source at 0 V), within 20%. At tt on the extracted core it moved 5.36 mV against 4.95 mV predicted, a ratio of 1.08. Taken at 20 uA and 0.9 V, the prediction was 20% low.
 
+Two ngspice traps cost runs while the testbench was written. `compose ... values 1 -1` reads "1 -1" as one difference, so the run table keeps signs out (edge = rising - falling). A vector made with `let` after an analysis lives in that analysis's plot and is gone after the next one, so every vector that spans runs is made before the first transient.
+
 ## Results
 
-`make aggressor-sweep` runs every position from 200 ps before to 200 ps after the 50% point of SAE, both polarities, on all three networks. The run of 11:47 to 12:04 UTC on the layout of revision 24ec218 gave:
+`make aggressor-sweep` runs every position from 200 ps before to 200 ps after the 50% point of SAE, both polarities, on all three networks. The run of 11:47 to 12:04 UTC on the layout of revision 24ec218, with the ground bounce still in its baselines, gave the table below. The sweep has not been run again since the bounce came out of the baselines.
 
 | Network | Largest shift (mV) | SUBA-SUBB peak, latch quiet (mV) | Common-mode peak (mV) | VSUB peak (mV) |
 |---|---|---|---|---|
