@@ -309,3 +309,8 @@ The drawn core was reviewed on its extraction, by comparing every readpath testb
      - false figure of aggressor_shift
      - The bounce comes with the edge only. The shifts stayed below the bisection's last step (0.0014 mV guarded, 0 unguarded at tt).
      - aggressor bench
+   * - 42
+     - The README named no corner for the injector step, no state for ITEST outside test mode, and no CLK low phase before the first read after RDY.
+     - misleads users
+     - Pin table and open items state them.
+     - README

@@ -156,16 +156,18 @@ Each of these runs `make tools` first. CI (`.ci/run`) runs `make test` and then 
 | VSS | supply | ground |
 | VSUB | supply | guard ring and substrate tap of the core |
 | SUBA, SUBB | supply | substrate taps of the two halves of the latch pair, tied to VSS outside the aggressor testbench |
-| CLK | input | the rising edge starts a cycle, the low phase precharges (about 85 fF of gate by a hand count, most of it in the input latches and the column gates) |
+| CLK | input | the rising edge starts a cycle, the low phase precharges and must last at least 4 ns before every read; about 85 fF of gate by a hand count, most of it in the input latches and the column gates |
 | A[5:0] | input | row address, rows 48 to 63 are drawn |
 | COL[3:0] | input | one-hot column select, COL[0] is the critical column |
 | WE, D | input | write enable and data (D = 1 is read back as Q = 1) |
 | TM | input | test mode: wordlines and column precharge off, injector on |
-| CODE[4:0] | input | injector level, CODE[4] = 1 pulls BLB, CODE[3:0] in 2.5 mV steps at 5 uA |
+| CODE[4:0] | input | injector level, CODE[4] = 1 pulls BLB, CODE[3:0] in 2.5 mV steps at 5 uA at tt |
 | PD | input | power-down |
-| ITEST | analog | bottom of the tap string, where the tester sinks I_TEST |
+| ITEST | analog | bottom of the tap string, where the tester sinks I_TEST; left open outside test mode, since tied to VSS the string draws current from VDDP whenever the macro is awake |
 | Q | output | read data, VDD domain, not defined in a write cycle, 0 in power-down |
-| RDY | output | high from the first time VDDP is above 93% of VDD with the replica bitline precharged, until the next power-down |
+| RDY | output | high from the first time VDDP is above 93% of VDD with the replica bitline precharged, until the next power-down; RDY does not wait for the CLK low phase |
+
+The injector's step follows the res_high_po sheet resistance over process and temperature, so the tester sets I_TEST for 40 mV across the string's 16 segments, found from two currents forced at ITEST.
 
 A, COL, WE and D are latched while CLK is high. They must be valid from 0.6 ns before to 0.6 ns after the rising edge of CLK and may change at any other time. The pattern testbench drives them at exactly these limits.
 
@@ -191,6 +193,6 @@ The extracted core makes every testbench of the read path slower than on the sch
 
 The project also keeps two block testbenches that no row uses: `injector_block` (tap strings, decode and switches, settled levels and settling after a kick) and `body_step` (the body effect of one latch NMOS half at 20 uA; the aggressor and access testbenches take it where regeneration starts instead). They run by hand with a scratch configuration that lists `tap_string`, `injector` and `injector_decode`.
 
-Q is not defined in a write cycle. The sense amplifier is enabled in reads only, but at ff the written data line pulls one latch node below its output inverter's trip and Q follows the written bit. The read path has no figure for the shortest CLK low phase yet, nor for the time from RDY and from the fall of TM to the next CLK edge at ss on the extracted core. Every testbench uses 4 ns, and a datasheet will state the minima.
+Q is not defined in a write cycle. The sense amplifier is enabled in reads only, but at ff the written data line pulls one latch node below its output inverter's trip and Q follows the written bit. Every read needs CLK low for at least 4 ns before its rising edge, the value every testbench uses, and the first read after RDY is no exception. A read clocked on RDY after a power-down released while CLK was high gets a shorter low phase and returns wrong data at every corner. The shortest low phase and the time from the fall of TM to CLK are not measured yet, and the datasheet will state the minima.
 
 `signoff/pending` lists every row that is not met and every part that is not built: the read energy and the mode-change reads at ss on the extracted core, the real-number model, the sequencer's own bench and flow, two of the four planted faults and the datasheet. The design notes in `doc/notes/` record each design failure met so far with its cause and fix, and `doc/design_review.rst` keeps the review's findings with the run that covers each.
